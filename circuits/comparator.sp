@@ -1,0 +1,44 @@
+* Current comparator
+
+.subckt comparator VDD VSS GATE ENABLE VREF RAMP DAC_OUT CMP
+
+* enable cut, always on
+XMENP ENABLE_B ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      $ long, so it leaks little while enabled
+XMENN ENABLE_B ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u          $ 60 nA idle, about 1 mV of drop
+
+* reference device, source on VREF
+* Fingers keep the DAC unit's 0.6 um width, so mirror ratios hold at every corner.
+XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=1.8u l=2u ng=3 ad=0.612p as=0.612p pd=5.64u ps=5.64u              $ 54 nA, VG recovers from the discharge kick in 0.3 us
+XMREF VG VG VREF VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                      $ matched to XMIN, 2 um2
+
+* input device, source on RAMP
+* The DAC current reaches RAMP through this device until it saturates near
+* VREF plus the pair's offset, then X rises.
+XMIN X VG RAMP VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                         $ 1 um2; a larger gate kicks VG harder at each discharge
+
+* cascode holding DAC_OUT near 0.55 V
+XMCAS X CASCODE DAC_OUT VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             $ short, so X stays a small node
+XMPCB CASCODE GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u         $ 5 nA
+XMNCB CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ long diode, CASCODE near 0.2 V
+
+* first gain stage, threshold two VGS above ground
+XMG1 STAGE1 X LIFT VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                  $ narrow and long, so the threshold stays above V_trip at 70 C
+XMG1D LIFT LIFT VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPL1 STAGE1 GATE SUPPLY VDD sg13_lv_pmos w=1.2u l=1u ng=2 ad=0.408p as=0.408p pd=3.76u ps=3.76u           $ 60 nA, flows only while X is high
+
+* regeneration
+* Once STAGE1 starts to fall this device pushes X up, so CMP switches once and
+* cleanly. XMIN saturates, so the extra current never reaches RAMP.
+XMFB X STAGE1 SUPPLY VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* second gain stage to CMP
+XMG2 CMP STAGE1 SUPPLY VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPNB SINK_BIAS GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u         $ 5 nA
+XMNNB SINK_BIAS SINK_BIAS VSS VSS sg13_lv_nmos w=0.5u l=5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNL2 CMP SINK_BIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u                  $ about 130 nA, releases CMP in tens of ns
+* wake clamp on DAC_OUT
+* When the DAC sources reconnect, the long units refill their channels partly from
+* DAC_OUT, which floats while disabled; this diode stops it near -0.3 V.
+XMDCL VSS VSS DAC_OUT VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u               $ off in normal operation, DAC_OUT sits near 0.55 V
+.ends comparator

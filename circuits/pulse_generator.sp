@@ -1,0 +1,48 @@
+* klatick pulse generator
+.subckt pulse_generator VDDL VSS CMP HOLD DISCHARGE OSC_L
+
+* set detector on CMP, threshold near 0.55 V
+* Its pull-down is starved by a long series device with its gate on VDDL, so the slow CMP edge draws under 2 uA of crowbar without adding gate load on CMP.
+XMSN SET_B CMP SET_N VSS sg13_lv_nmos w=0.15u l=1.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u    $ short input device, little load on CMP
+XMSS SET_N VDDL VSS VSS sg13_lv_nmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      $ starve, raises the threshold above the reset one
+XMSP SET_B CMP VDDL VDDL sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ long enough to cap the crowbar current
+
+* reset detector on CMP, threshold near 0.35 V
+XMRN RESET CMP VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ strong against the starved pull-up, low threshold
+XMRP RESET CMP RESET_P VDDL sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ short input device, little load on CMP
+XMRS RESET_P VSS VDDL VDDL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ starve, keeps the reset threshold 90 mV or more under the set one
+
+* latch, STATE = not(HOLD + SET_B * (RESET + STATE_B))
+* CMP between the two thresholds leaves both terms off, so the latch holds and one ramp gives one pulse.
+XMLN1 STATE HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum, HOLD forces reset
+XMLN2 STATE SET_B LATCH_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum
+XMLN3 LATCH_N RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ minimum
+XMLN4 LATCH_N STATE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum, holding branch
+XMLP1 LATCH_P1 HOLD VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ series head, twice minimum
+XMLP2 STATE SET_B LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ set path
+XMLP3 LATCH_P2 RESET LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
+XMLP4 STATE STATE_B LATCH_P2 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
+XMKN STATE_B STATE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum keeper inverter
+XMKP STATE_B STATE VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ minimum keeper inverter
+
+* discharge driver, about 3 fF of switch gate and wire
+XMDN DISCHARGE STATE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ sub-ns edges into a few fF
+XMDP DISCHARGE STATE_B VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ fast turn-on of the discharge switch
+
+* OSC_L driver, two clock-gate CLK pins, isolation and wire, about 15 fF
+XMON OSC_L STATE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           $ edges under 0.3 ns into 15 fF
+XMOP OSC_L STATE_B VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u           $ matches the pull-down
+* node capacitance
+* A CMP edge that crawls through a detector threshold left these nodes with well
+* under 1 fF, and the latch flip then stalled the simulator. A small NMOS gate on
+* each adds 1 to 4 fF, which costs under 0.1 ns of delay.
+XMCSET_B VSS SET_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCSET_N VSS SET_N VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCRESET VSS RESET VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCRESET_P VSS RESET_P VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCSTATE VSS STATE VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCSTATE_B VSS STATE_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCLATCH_N VSS LATCH_N VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCLATCH_P1 VSS LATCH_P1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCLATCH_P2 VSS LATCH_P2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends pulse_generator

@@ -1,0 +1,1 @@
+"""Waveform and DAC measurements for the klatick benches."""
