@@ -12,9 +12,10 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/
 FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal|unknown subckt|Unable to open", re.M)
 
 
-# Step limits tried in turn. The kit's MOS models can stall the solver at a latch
-# flip; a different step limit moves the time steps off that point.
-STEPS = ["1n", "0.8n", "0.6n", "0.45n"]
+# Solvers and step limits tried in turn. A run can stall at a latch flip or a bench
+# event with one matrix solver and pass with the other, and a shorter step limit moves
+# the time steps off the point where it stalled.
+ATTEMPTS = [("klu", "1n"), ("sparse", "1n"), ("klu", "0.7n"), ("sparse", "0.7n"), ("klu", "0.5n"), ("sparse", "0.5n")]
 
 
 class RunError(Exception):
@@ -136,13 +137,15 @@ def run(folder, name, text):
 
 
 def run_with_retries(folder, name, text):
-    """Run a deck whose control block says 'tran 1n', with each step limit in turn until one finishes."""
-    if not re.search(r"(?m)^tran 1n ", text):
-        raise RunError(f"{name}: no 'tran 1n' line to set the step limit in")
-    for attempt, step in enumerate(STEPS, start=1):
+    """Run a deck whose control block says 'tran 1n' with each solver and step limit in turn until one finishes."""
+    if not re.search(r"(?m)^tran 1n ", text) or not re.search(r"(?m)^\.control", text):
+        raise RunError(f"{name}: no '.control' block with a 'tran 1n' line to set the step limit in")
+    for attempt, (solver, step) in enumerate(ATTEMPTS, start=1):
+        changed = re.sub(r"(?m)^tran 1n ", f"tran {step} ", text)
+        changed = re.sub(r"(?m)^\.control", f".option {solver}\n.control", changed, count=1)
         try:
-            run(folder, f"{name}_{attempt}" if attempt > 1 else name, re.sub(r"(?m)^tran 1n ", f"tran {step} ", text))
+            run(folder, f"{name}_{attempt}" if attempt > 1 else name, changed)
             return attempt
         except RunError as failure:
-            print(f"{name}: attempt {attempt} with steps up to {step} failed: {failure}", file=sys.stderr)
-    raise RunError(f"{name}: every step limit failed ({', '.join(STEPS)})")
+            print(f"{name}: attempt {attempt} ({solver}, steps up to {step}) failed: {failure}", file=sys.stderr)
+    raise RunError(f"{name}: every solver and step limit failed")

@@ -12,14 +12,34 @@ XMRN RESET CMP VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.9
 XMRP RESET CMP RESET_P VDDL sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ short input device, little load on CMP
 XMRS RESET_P VSS VDDL VDDL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ starve, keeps the reset threshold 90 mV or more under the set one
 
-* latch, STATE = not(HOLD + SET_B * (RESET + STATE_B))
+* arming latch, ARMED = not(ARMED_B + HOLD), ARMED_B = not(ARMED + RESET)
+* After HOLD is released the first set waits until CMP has been low once, because the
+* comparator wakes in its tripped state and releases only when its bias has settled.
+XMAN1 ARMED ARMED_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMAN2 ARMED HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMAP1 ARMED_P HOLD VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMAP2 ARMED ARMED_B ARMED_P VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMBN1 ARMED_B ARMED VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMBN2 ARMED_B RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMBP1 ARMED_BP RESET VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMBP2 ARMED_B ARMED ARMED_BP VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* gated set, SET_GATED_B = SET_B + ARMED_B
+XMGN1 SET_ANY SET_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMGN2 SET_ANY ARMED_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMGP1 SET_ANY_P ARMED_B VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMGP2 SET_ANY SET_B SET_ANY_P VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMGIN SET_GATED_B SET_ANY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMGIP SET_GATED_B SET_ANY VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* latch, STATE = not(HOLD + SET_GATED_B * (RESET + STATE_B))
 * CMP between the two thresholds leaves both terms off, so the latch holds and one ramp gives one pulse.
 XMLN1 STATE HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum, HOLD forces reset
-XMLN2 STATE SET_B LATCH_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum
+XMLN2 STATE SET_GATED_B LATCH_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum
 XMLN3 LATCH_N RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ minimum
 XMLN4 LATCH_N STATE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum, holding branch
 XMLP1 LATCH_P1 HOLD VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ series head, twice minimum
-XMLP2 STATE SET_B LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ set path
+XMLP2 STATE SET_GATED_B LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ set path
 XMLP3 LATCH_P2 RESET LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
 XMLP4 STATE STATE_B LATCH_P2 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
 XMKN STATE_B STATE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum keeper inverter
@@ -45,4 +65,6 @@ XMCSTATE_B VSS STATE_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p
 XMCLATCH_N VSS LATCH_N VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCLATCH_P1 VSS LATCH_P1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCLATCH_P2 VSS LATCH_P2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCSET_ANY VSS SET_ANY VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMCSET_GATED_B VSS SET_GATED_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends pulse_generator

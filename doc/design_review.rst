@@ -1,0 +1,105 @@
+Design review
+=============
+
+The table keeps the faults found in the plan before the first cut was built. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. R1 to R10 come from the first review of the plan; C1 to C4 come from
+a second reading of the plan and the specification, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Series switches at the DAC drains changed the ramp capacitance with the code, so
+       the 31 to 32 step exceeded 1.2%.
+     - Blocks trim_step
+     - Every unit drain stays on DAC_OUT behind the comparator's cascode; each group is
+       switched at its own source rail by a PMOS sized to the group.
+     - trim bench, step_max_pct over the steps 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32.
+   * - R2
+     - The trim range did not cover the kit's corner spread at ss_cold.
+     - Blocks trim rows at the corners
+     - Design centre at code 32 near 1.03 MHz at tt. Still open: the threshold term
+       added for C1 moves V_trip by +21% and -18% at the corners, beyond the range.
+     - trim bench (f_code0_mhz, f_code63_mhz at mean plus and minus 3 sigma); top
+       f_mhz at every corner; comparator block bench.
+   * - R3
+     - Sweeping all 64 codes in both orders took 50 to 100 minutes of CI.
+     - Blocks landing
+     - The trim bench runs only the bounding codes, 0 and 63, and the codes around the
+       best estimate, one code a period.
+     - Bench times in the README.
+   * - R4
+     - A unit of 0.3/40 um sat at the 2% sigma limit.
+     - Margin
+     - Unit of 0.6/40 um.
+     - dac bench, dac_unit_sigma and dac_dnl; 300 samples at tt by hand.
+   * - R5
+     - Switching kicks the DAC gate line, which recovers over tens of microseconds.
+     - Blocks wake_first_period
+     - Source switching, and units on GATE switched the other way (C3).
+     - wake bench, gate_disturbance_mv and first_period_error_pct; top bench, settling
+       after the steps 32, 31, 32, 0, 63, 32.
+   * - R6
+     - EN falling inside an OSC pulse leaves a runt.
+     - Blocks clean_stop
+     - A falling EN takes effect only after the next OSC fall (C2).
+     - disable bench, runts over three EN falls.
+   * - R7
+     - No defined wake-up order or reset for the switched logic.
+     - Blocks the wake rows
+     - The header turns on first; HOLD, RESET_B and the isolation are released in turn
+       once VDDL is sensed valid; an always-on clamp holds RAMP at 0 V while disabled.
+     - wake bench from the disabled operating point and after a 10 us disable,
+       ready_edge_min and ready_edge_max (the OSC edge that raises CLK_READY).
+   * - R8
+     - The latch could fire again if CMP released after a fixed pulse.
+     - Blocks the frequency and runt rows
+     - The latch resets only once CMP falls below the reset detector's threshold.
+     - top bench, pulses_per_ramp and cmp_release_ns.
+   * - R9
+     - V_trip and t_d taken from the formula, not the loaded comparator.
+     - Margin
+     - The comparator charges RAMP through its input device; V_trip and the loop delay
+       come from simulation.
+     - Comparator block bench at tt, ss_cold and ff_hot, 0, 27 and 70 C.
+   * - R10
+     - The logic threshold had too little authority to cancel V_trip's drift.
+     - Margin
+     - The divider ratio and the unmatched diode set V_trip's balance (C1).
+     - Comparator block bench; temperature bench.
+   * - C1
+     - With a matched pair every term of V_trip is PTAT, so V_trip drifts about 10% from
+       0 to 70 C.
+     - Blocks temperature_drift
+     - Held: an unmatched wide NMOS diode now ends the reference, so V_trip is within
+       0.4% of its 27 C value from 0 to 70 C at tt.
+     - Comparator block bench; temperature bench.
+   * - C2
+     - EN falling within about 1 ns before an OSC rise gives a runt, which three fixed
+       phases can miss.
+     - Blocks clean_stop
+     - Held: two latches clocked by OSC_L's fall pass a falling EN, so the disable acts
+       just after a whole pulse.
+     - Block bench power_disable_sweep (EN swept across an OSC rise in 0.1 ns steps);
+       disable bench.
+   * - C3
+     - Refilling the switched units' channels at wake-up lifts GATE by about 20 mV, and
+       an early settled period hides the error.
+     - Blocks wake_first_period
+     - Held: each group's driver output carries half a unit of gate per unit on GATE,
+       switched the other way. The wake bench takes the settled period 35 to 40 us
+       after wake-up, about 1.5 GATE time constants, not five.
+     - wake bench.
+   * - C4
+     - An LSB taken as the average step hides units well over 2% sigma.
+     - Blocks dac_unit_sigma
+     - Held: lsb_na is the single LSB unit's current, I(1) minus I(0); the average step
+       remains the DNL divisor.
+     - dac bench.

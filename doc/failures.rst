@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each entry gives what went wrong while the first cut was built, its cause and the fix.
+Figures come from schematic simulations, before trim, unless an entry says otherwise.
+
+Trip voltage with no falling term
+---------------------------------
+
+The planned comparator used a matched reference and input pair with the PTAT divider
+below it. With shared gates and both bulks on ground, the threshold cancels and every
+remaining term of V_trip is proportional to absolute temperature, so V_trip could only
+be flat at 0 V.
+
+Fix: the divider reference now ends in one unmatched, wide NMOS diode (``XMX``) whose
+VGS falls about 1 mV/K, below two stacked Vittoz stages. The loaded V_trip at tt is
+0.382 to 0.386 V from 0 to 70 C (comparator block bench, below).
+
+Cost: V_trip now carries the kit's threshold spread. It rises 21% at ss_cold and falls
+18% at ff_hot against tt, where the plan allowed 8%. See the corner table in the README.
+
+Comparator block bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/comparator_block.sp``: divider reference, comparator, ramp and pulse
+generator in a closed loop, with a 127 nA mirror of 0.6/40 um fingers standing in for
+the DAC at code 32 and 50 pF lumped on GATE. Schematic, untrimmed, run by hand. V_trip is
+the ramp's peak; the pulse is the OSC_L high time, which is most of the loop delay.
+
+========  ======  =========  ===========  ==========
+Corner    Temp    V_trip     Period       OSC pulse
+========  ======  =========  ===========  ==========
+tt        0 C     0.3855 V   1.0081 us    49.7 ns
+tt        27 C    0.3823 V   0.9902 us    43.0 ns
+tt        70 C    0.3833 V   0.9825 us    36.9 ns
+ss_cold   0 C     0.4637 V   1.3276 us    46.6 ns
+ss_cold   27 C    0.4611 V   1.3104 us    41.7 ns
+ss_cold   70 C    0.4581 V   1.2905 us    37.1 ns
+ff_hot    0 C     0.3131 V   0.7797 us    79.4 ns
+ff_hot    27 C    0.3126 V   0.7598 us    60.3 ns
+ff_hot    70 C    0.3207 V   0.7618 us    40.8 ns
+========  ======  =========  ===========  ==========
+
+Mirror ratios that moved with the corner
+----------------------------------------
+
+The first bias mirrors used 0.15 um or single wide fingers against the DAC's 0.6/40 um
+diode. A 0.15/10 um PMOS carried 0.52 nA at ss and 1.9 nA at ff for a nominal 1 nA,
+and one 63.5 um finger carried 26 nA instead of 127 nA.
+
+Fix: every mirror from GATE uses fingers 0.6 um wide, shortened to 8, 4, 2 or 1 um. A
+0.6/4 finger carries 9.6 to 9.8 nA at tt, ss and ff, 0 to 70 C.
+
+Long mirrors kicked the reference at wake-up
+--------------------------------------------
+
+With 40 um long mirrors the divider's stage currents came through 6 pF of gate, and
+the step on the cut rail drove the divider nodes to -0.8 V when ENABLE rose. VREF then
+took several microseconds to settle, and the first period after wake-up was 1.7 times
+the settled one.
+
+Fix: the short 0.6 um fingers above, stage currents of 19 nA and a 54 nA reference
+branch. VREF now settles within 1 us.
+
+Discharge kick on VG
+--------------------
+
+Each discharge swings the input device's source by 0.35 V, which pulled VG and VREF down
+by up to 0.11 V and left them recovering for 0.5 us of every period.
+
+Fix: the input device was halved to 1/1 um and the reference current raised to 54 nA,
+so VG recovers well before the trip.
+
+Comparator output hovering between levels
+-----------------------------------------
+
+The first gain stage's threshold fell below the ramp's end at 70 C, so CMP rose before
+the input device saturated. CMP also rose in bumps and settled between the rails, since
+its gate coupling fed back into X.
+
+Fix: a narrow, long first stage on a diode-lifted source keeps its threshold above
+V_trip, and a 0.15/2 um PMOS from STAGE1 to X makes the decision regenerate.
+
+DAC_OUT driven to -1.2 V at wake-up
+-----------------------------------
+
+DAC_OUT floats while the DAC is cut. When the source rails returned, the 183 long units
+refilled their channels partly from their drains and pulled DAC_OUT to -1.2 V.
+
+Fix: a 0.5/0.5 um NMOS diode from VSS clamps DAC_OUT near -0.3 V. It is off in normal
+operation. Holding DAC_OUT at its working level while disabled would remove the charge
+altogether and is still open.
+
+Solver stalls at latch flips
+----------------------------
+
+Whole-macro transients stopped with 'timestep too small' wherever a slow CMP edge made
+the pulse generator's latch flip, and at enable edges through kit buffers. Tighter or
+looser tolerances, other integration methods and a stiffer VDDL header did not help.
+
+Fix, in part: the pulse generator's detector and latch nodes each get a small NMOS gate
+of 1 to 4 fF; runs use the KLU solver, 1 ns step limits and a 1e-15 C charge tolerance;
+and the benches retry a stalled run with shorter step limits. A 1 TOhm shunt on every
+node (the simulator option rshunt) lets the disabled operating point converge, which
+adds about 1 pA a node.
+
+The power control and pulse generator
+-------------------------------------
+
+These came from the block benches of ``power_control`` and ``pulse_generator``.
+
+* HOLD never released: the VDDL-sense NAND stack had an NMOS source on its own output.
+  It was rewired.
+* The synchroniser's latch pairs overlapped for one inverter delay after each pulse. A
+  delayed clock now keeps the phases apart.
+* The disabled current was 4.6 nA at ff_hot. Long NMOS leak more in this kit, so the
+  sense NMOS became two short devices in series and the latch pull-ups went to 1 um. It
+  is now 3.6 nA in the block bench.
+* VDDL drooped 172 mV at clock edges; two PMOS decaps of 2/4 um bring it to 100 mV.
+
+The ready logic
+---------------
+
+* The counter was never reset when RESET_B was low from time zero, because Icarus saw
+  no falling edge at start-up. ``clock_ready.sv`` replays that edge in simulation only.
+* Icarus cannot be restarted inside one ngspice process, so a bench that includes the
+  co-simulated counter runs exactly one analysis. The trim and drift benches therefore
+  use ``klatick_core`` with READY_L and CLKOUT_L tied low by kit cells.
