@@ -19,9 +19,9 @@ CBIAS IBIAS 0 0.5p
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 
-* Trim code 32, then 31 at 22 us, 32 at 26 us, 0 at 30 us, 63 at 34 us, 32 at 38 us
-VT5 TRIM5_IN 0 pwl(0 {vdd} 22u {vdd} 22.001u 0 26u 0 26.001u {vdd} 30u {vdd} 30.001u 0 34u 0 34.001u {vdd})
-VTL TRIML_IN 0 pwl(0 0 22u 0 22.001u {vdd} 26u {vdd} 26.001u 0 34u 0 34.001u {vdd} 38u {vdd} 38.001u 0)
+* Trim code 32, then 31 at 30 us, 32 at 36 us, 0 at 42 us, 63 at 48 us, 32 at 54 us
+VT5 TRIM5_IN 0 pwl(0 {vdd} 30u {vdd} 30.001u 0 36u 0 36.001u {vdd} 42u {vdd} 42.001u 0 48u 0 48.001u {vdd})
+VTL TRIML_IN 0 pwl(0 0 30u 0 30.001u {vdd} 36u {vdd} 36.001u 0 48u 0 48.001u {vdd} 54u {vdd} 54.001u 0)
 XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
 XBT4 TRIM4 TRIML_IN VDDB 0 sg13g2_buf_1
 XBT3 TRIM3 TRIML_IN VDDB 0 sg13g2_buf_1
@@ -43,7 +43,7 @@ CRDY CLK_READY 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 42u
+tran 1n 60u
 wrdata top.txt v(osc) v(clkout) v(clk_ready) i(vdd) v(xdut.xcore.ramp) v(xdut.xcore.cmp) v(xdut.xcore.discharge)
 .endc
 .end

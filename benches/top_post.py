@@ -11,9 +11,9 @@ from measure.loop import pulses_per_ramp, release_times, step_settling  # noqa: 
 from measure.waveform import average_over_periods, first_rise_after, mean_period, read_wrdata  # noqa: E402
 
 # Code steps of the deck, in seconds, and the end of the run
-STEPS = [22e-6, 26e-6, 30e-6, 34e-6, 38e-6]
+STEPS = [30e-6, 36e-6, 42e-6, 48e-6, 54e-6]
 STEP_CODES = [31, 32, 0, 63, 32]
-STOP = 42e-6
+STOP = 60e-6
 
 
 def main():

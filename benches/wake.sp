@@ -20,15 +20,19 @@ CBIAS IBIAS 0 0.5p
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd} 40u {vdd} 40.001u 0 50u 0 50.001u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 
-* Trim code 32
+* Trim code, 32 here; the bench runner puts in the code it trimmed to
 VT5 TRIM5_IN 0 {vdd}
-VTL TRIML_IN 0 0
+VT4 TRIM4_IN 0 0
+VT3 TRIM3_IN 0 0
+VT2 TRIM2_IN 0 0
+VT1 TRIM1_IN 0 0
+VT0 TRIM0_IN 0 0
 XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
-XBT4 TRIM4 TRIML_IN VDDB 0 sg13g2_buf_1
-XBT3 TRIM3 TRIML_IN VDDB 0 sg13g2_buf_1
-XBT2 TRIM2 TRIML_IN VDDB 0 sg13g2_buf_1
-XBT1 TRIM1 TRIML_IN VDDB 0 sg13g2_buf_1
-XBT0 TRIM0 TRIML_IN VDDB 0 sg13g2_buf_1
+XBT4 TRIM4 TRIM4_IN VDDB 0 sg13g2_buf_1
+XBT3 TRIM3 TRIM3_IN VDDB 0 sg13g2_buf_1
+XBT2 TRIM2 TRIM2_IN VDDB 0 sg13g2_buf_1
+XBT1 TRIM1 TRIM1_IN VDDB 0 sg13g2_buf_1
+XBT0 TRIM0 TRIM0_IN VDDB 0 sg13g2_buf_1
 
 * Macro
 XDUT VDD 0 IBIAS EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OSC CLKOUT CLK_READY klatick
@@ -44,7 +48,7 @@ CRDY CLK_READY 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 75u
+tran 1n 80u
 wrdata wake.txt v(osc) v(clkout) v(clk_ready) v(ibias) v(en)
 .endc
 .end

@@ -15,6 +15,7 @@ XMRS RESET_P VSS VDDL VDDL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd
 * arming latch, ARMED = not(ARMED_B + HOLD), ARMED_B = not(ARMED + RESET)
 * After HOLD is released the first set waits until CMP has been low once, because the
 * comparator wakes in its tripped state and releases only when its bias has settled.
+* Until then DISCHARGE holds RAMP at 0 V (below).
 XMAN1 ARMED ARMED_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMAN2 ARMED HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMAP1 ARMED_P HOLD VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -46,8 +47,12 @@ XMKN STATE_B STATE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 XMKP STATE_B STATE VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ minimum keeper inverter
 
 * discharge driver, about 3 fF of switch gate and wire
-XMDN DISCHARGE STATE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     $ sub-ns edges into a few fF
-XMDP DISCHARGE STATE_B VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ fast turn-on of the discharge switch
+* DISCHARGE = not(STATE_B * ARMED), so the ramp stays discharged until the comparator
+* has released once after wake-up; otherwise its regeneration could hold it tripped.
+XMDN1 DISCHARGE STATE_B DISCHARGE_N VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ series pair, sub-ns edges into a few fF
+XMDN2 DISCHARGE_N ARMED VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMDP1 DISCHARGE STATE_B VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u       $ fast turn-on of the discharge switch
+XMDP2 DISCHARGE ARMED VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * OSC_L driver, two clock-gate CLK pins, isolation and wire, about 15 fF
 XMON OSC_L STATE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u           $ edges under 0.3 ns into 15 fF
