@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.macro import RunError, deck, environment, macro_bench, period_guess, run_with_retries, sequenced_trim  # noqa: E402
-from measure.trim import best_measured, estimate_code, sequenced_frequencies  # noqa: E402
+from measure.trim import TARGET_HZ, best_measured, sequenced_frequencies  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
 SETTLE = 3
@@ -32,12 +32,21 @@ def simulate(settings, name, codes, vdd, temp):
 
 
 def trim(settings, vdd, temp):
-    """The code nearest 1.00 MHz at this condition, and its frequency."""
+    """The code nearest 1.00 MHz at this condition, and its frequency.
+
+    Each run holds one code from wake-up on, because a code change while running
+    disturbs the following periods (see the design failures). The next code is
+    estimated from the DAC's 95 nA plus 1 nA a step.
+    """
     print(f"drift: trimming at {vdd:g} V, {temp:g} C", file=sys.stderr)
-    ends = simulate(settings, "drift_ends", [32, 0, 63], vdd, temp)
-    estimate = estimate_code(ends)
-    near = sorted({max(0, estimate - 1), estimate, min(63, estimate + 1)})
-    found = simulate(settings, "drift_search", near, vdd, temp)
+    found = {}
+    code = 32
+    for step in range(4):
+        found[code] = simulate(settings, f"drift_trim{step}", [code], vdd, temp)[code]
+        estimate = min(63, max(0, round((95 + code) * TARGET_HZ / found[code]) - 95))
+        if estimate in found:
+            break
+        code = estimate
     code, _ = best_measured(found)
     return code, found[code]
 

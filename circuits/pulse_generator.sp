@@ -25,26 +25,18 @@ XMBN2 ARMED_B RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051
 XMBP1 ARMED_BP RESET VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMBP2 ARMED_B ARMED ARMED_BP VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* gated set, SET_GATED_B = SET_B + ARMED_B
-XMGN1 SET_ANY SET_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMGN2 SET_ANY ARMED_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMGP1 SET_ANY_P ARMED_B VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMGP2 SET_ANY SET_B SET_ANY_P VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMGIN SET_GATED_B SET_ANY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMGIP SET_GATED_B SET_ANY VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* latch, STATE = not(HOLD + SET_GATED_B * (RESET + STATE_B))
-* CMP between the two thresholds leaves both terms off, so the latch holds and one ramp gives one pulse.
-XMLN1 STATE HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum, HOLD forces reset
-XMLN2 STATE SET_GATED_B LATCH_N VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum
-XMLN3 LATCH_N RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u       $ minimum
-XMLN4 LATCH_N STATE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ minimum, holding branch
-XMLP1 LATCH_P1 HOLD VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ series head, twice minimum
-XMLP2 STATE SET_GATED_B LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ set path
-XMLP3 LATCH_P2 RESET LATCH_P1 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
-XMLP4 STATE STATE_B LATCH_P2 VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holding branch
-XMKN STATE_B STATE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u         $ minimum keeper inverter
-XMKP STATE_B STATE VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ minimum keeper inverter
+* pulse, STATE = not(SET_B + HOLD + ARMED_B)
+* No latch holds the pulse: the comparator's own regeneration keeps CMP high from the trip
+* until the ramp is discharged, and its release is monotonic, so OSC_L follows CMP once
+* armed and one ramp gives one pulse.
+XMPN1 STATE SET_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPN2 STATE HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      $ HOLD forces the reset state
+XMPN3 STATE ARMED_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMPP1 STATE_P1 HOLD VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u      $ series of three, three times minimum
+XMPP2 STATE_P2 ARMED_B STATE_P1 VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMPP3 STATE SET_B STATE_P2 VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMKN STATE_B STATE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      $ minimum inverter
+XMKP STATE_B STATE VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * discharge driver, about 3 fF of switch gate and wire
 * DISCHARGE = not(STATE_B * ARMED), so the ramp stays discharged until the comparator
@@ -59,17 +51,12 @@ XMON OSC_L STATE_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd
 XMOP OSC_L STATE_B VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u           $ matches the pull-down
 * node capacitance
 * A CMP edge that crawls through a detector threshold left these nodes with well
-* under 1 fF, and the latch flip then stalled the simulator. A small NMOS gate on
-* each adds 1 to 4 fF, which costs under 0.1 ns of delay.
+* under 1 fF, and the simulator stalled. A small NMOS gate on each adds 1 to 4 fF,
+* which costs under 0.1 ns of delay.
 XMCSET_B VSS SET_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCSET_N VSS SET_N VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCRESET VSS RESET VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCRESET_P VSS RESET_P VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCSTATE VSS STATE VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCSTATE_B VSS STATE_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCLATCH_N VSS LATCH_N VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCLATCH_P1 VSS LATCH_P1 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCLATCH_P2 VSS LATCH_P2 VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCSET_ANY VSS SET_ANY VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMCSET_GATED_B VSS SET_GATED_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends pulse_generator

@@ -104,6 +104,42 @@ and the benches retry a stalled run with shorter step limits. A 1 TOhm shunt on 
 node (the simulator option rshunt) lets the disabled operating point converge, which
 adds about 1 pA a node.
 
+Spurious first pulse, then a dead oscillator at ff_hot
+------------------------------------------------------
+
+The comparator wakes up tripped: its input device is off until VG has risen, so the DAC
+current lifts X and CMP goes high. HOLD is released within a few nanoseconds, so the first
+OSC pulse came at once and lasted until the comparator had settled, and the first period
+after wake-up was long. Blocking the set until CMP had been low once removed that pulse,
+but then nothing discharged the ramp: at ff_hot the ramp ran up past the trip while the
+comparator's regeneration held X high, and the loop never started.
+
+Fix: an arming latch in the pulse generator lets the first set through only after CMP has
+been low once, and DISCHARGE stays on until then, so RAMP is held at 0 V while the
+comparator releases. The first OSC edge now comes 1.5 to 1.8 us after the ramp is
+released in the comparator block bench at tt and ff_hot.
+
+Code-32 frequency too low for the wake rows at ss_cold
+------------------------------------------------------
+
+At ss_cold, code 32 runs near 0.71 MHz, so the 17th pulse came about 25.5 us after EN
+rose. The wake bench now trims first, as the specification asks, and runs at the code
+nearest 1.00 MHz.
+
+Code changes while running disturb the ramp for microseconds
+-------------------------------------------------------------
+
+With the groups switched at their source rails, a group that turns off keeps conducting
+while its floating rail decays, and its long units empty their channel charge through
+DAC_OUT into RAMP. A group that turns on refills them partly from DAC_OUT. In the trim
+bench at tt, stepping the code at each OSC edge gave periods of 0.40 to 0.73 us where
+0.8 to 1.3 us were due, so per-period figures after a code change are not the code's.
+
+Fix, in part: the drift and wake benches trim with one code a run, held from wake-up on.
+Still open: the trim bench steps codes while running, so its step, reach and error
+figures are listed as not yet trustworthy in ``signoff/pending``. Holding an off rail at
+GATE, or settling about 20 us after each change, are the candidates.
+
 The power control and pulse generator
 -------------------------------------
 
