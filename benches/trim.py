@@ -8,10 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.macro import RunError, deck, environment, macro_bench, period_guess, run_with_retries, sequenced_trim  # noqa: E402
-from measure.trim import best_measured, estimate_code, largest_step, sequenced_frequencies  # noqa: E402
+from measure.trim import best_measured, largest_step, sequenced_frequencies  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
-# Codes that bound every step (with drains fixed on DAC_OUT), and the ends
+# Codes that bound every step (with drains fixed on DAC_OUT), and the ends. Code 32
+# is taken from the last settling period, before any code change.
 BOUNDS = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
 SETTLE = [32, 32, 32]
 WAKE = 0.3e-6
@@ -27,30 +28,16 @@ def simulate(settings, name, codes):
              f"tran 1n {stop:.6g}", f"wrdata {name}.txt v(osc)", ".endc"]
     run_with_retries(settings["dir"], name, deck(settings, f"klatick trim codes {codes}", body, with_counter=False))
     wave = read_wrdata(str(Path(settings["dir"]) / f"{name}.txt"))
-    return sequenced_frequencies(wave.time, wave["osc"], vdd, codes, skip=len(SETTLE))
+    return sequenced_frequencies(wave.time, wave["osc"], vdd, codes, skip=len(SETTLE) - 1)
 
 
 def main():
     try:
         settings = environment()
 
-        # Measure the bounding codes, then the codes around the estimate
+        # Measure the bounding codes and the ends in one run
         print("trim: bounding codes", file=sys.stderr)
-        first = simulate(settings, "trim_bounds", SETTLE + BOUNDS)
-        estimate = estimate_code(first)
-        check = min(first, key=lambda code: (abs(code - estimate), code))
-        near = [code for code in (estimate - 1, estimate, estimate + 1) if 0 <= code <= 63 and code not in first]
-        frequencies = dict(first)
-        if near:
-            print(f"trim: codes {near} around the estimate {estimate}, code {check} again", file=sys.stderr)
-            second = simulate(settings, "trim_search", SETTLE + [check] + near)
-
-            # Check that both runs drew the same sample
-            drift = abs(second[check] / first[check] - 1.0)
-            if drift > 2e-3:
-                raise RunError(f"code {check} gives {first[check]:.6g} Hz and {second[check]:.6g} Hz in the two "
-                               "runs, so they did not simulate the same sample")
-            frequencies.update({code: second[code] for code in near})
+        frequencies = simulate(settings, "trim_bounds", SETTLE + BOUNDS)
         code, error = best_measured(frequencies)
         step = largest_step(frequencies)
     except (RunError, ValueError) as problem:

@@ -55,13 +55,16 @@ a second reading of the plan and the specification, in which nothing was simulat
      - No defined wake-up order or reset for the switched logic.
      - Blocks the wake rows
      - The header turns on first; HOLD, RESET_B and the isolation are released in turn
-       once VDDL is sensed valid; an always-on clamp holds RAMP at 0 V while disabled.
+       once VDDL is sensed valid; an always-on clamp holds RAMP at 0 V while disabled;
+       the pulse generator keeps RAMP discharged until the comparator has released once.
      - wake bench from the disabled operating point and after a 10 us disable,
        ready_edge_min and ready_edge_max (the OSC edge that raises CLK_READY).
    * - R8
      - The latch could fire again if CMP released after a fixed pulse.
      - Blocks the frequency and runt rows
-     - The latch resets only once CMP falls below the reset detector's threshold.
+     - The pulse lasts exactly while CMP is above the set detector's threshold; the
+       comparator's own regeneration holds CMP from the trip until the ramp is
+       discharged, so no latch can fire twice.
      - top bench, pulses_per_ramp and cmp_release_ns.
    * - R9
      - V_trip and t_d taken from the formula, not the loaded comparator.

@@ -98,9 +98,14 @@ Whole-macro transients stopped with 'timestep too small' wherever a slow CMP edg
 the pulse generator's latch flip, and at enable edges through kit buffers. Tighter or
 looser tolerances, other integration methods and a stiffer VDDL header did not help.
 
-Fix, in part: the pulse generator's detector and latch nodes each get a small NMOS gate
-of 1 to 4 fF; runs use the KLU solver, 1 ns step limits and a 1e-15 C charge tolerance;
-and the benches retry a stalled run with shorter step limits. A 1 TOhm shunt on every
+The stalls sat at the pulse generator's RS latch as its reset input rose through the
+switching point, with either matrix solver, and relaxed tolerances only moved them.
+
+Fix, in part: the latch is gone. Once armed, OSC_L follows CMP through the set detector,
+since the comparator's regeneration already holds CMP high from the trip until the ramp
+is discharged. The detector nodes each get a small NMOS gate of 1 to 4 fF; runs use
+1 ns step limits and a 1e-15 C charge tolerance; and the benches retry a stalled run
+with the other matrix solver and shorter step limits. A 1 TOhm shunt on every
 node (the simulator option rshunt) lets the disabled operating point converge, which
 adds about 1 pA a node.
 
