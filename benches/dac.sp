@@ -49,24 +49,46 @@ set numdgt=10
 
 * Sweep the code up, then down, and list every operating point. A DC sweep of VCODE starts each
 * code from the last solution and takes about 15 s, where alterparam with a reset takes 130 s.
+* About one sample in a hundred lands on a false point at a carry, with GATE 0.1 to 0.3 V high
+* and the DAC nearly off. GATE is held by the diode and moves by microvolts with code, so any
+* code whose GATE strays by more than 5 mV is solved again by an operating point from scratch.
 dc vcode 0 63 1
+set sweep = $curplot
 let code = 0
 while code < 64
+  set number = "$&code"
   let current = i(vout)[code]
-  if code = 0
-    echo up $&code $&current > dac_codes.txt
-  else
-    echo up $&code $&current >> dac_codes.txt
+  if abs(v(gate)[code] - v(gate)[0]) > 5m
+    echo solving code $number again from scratch in the up pass
+    alter vcode dc = $number
+    op
+    let current = i(vout)
   end
+  if $number = 0
+    echo up $number $&current > dac_codes.txt
+  else
+    echo up $number $&current >> dac_codes.txt
+  end
+  setplot $sweep
   let code = code + 1
 end
 
 dc vcode 63 0 -1
+set sweep = $curplot
 let index = 0
 while index < 64
+  set number = "$&index"
   let code = 63 - index
+  set code = "$&code"
   let current = i(vout)[index]
-  echo down $&code $&current >> dac_codes.txt
+  if abs(v(gate)[index] - v(gate)[0]) > 5m
+    echo solving code $code again from scratch in the down pass
+    alter vcode dc = $code
+    op
+    let current = i(vout)
+  end
+  echo down $code $&current >> dac_codes.txt
+  setplot $sweep
   let index = index + 1
 end
 .endc

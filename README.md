@@ -32,20 +32,34 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Schematic simulations at the typical corner (tt, 27 C, 1.2 V) unless the run says otherwise.
-Each figure names the bench run that made it; all are before trim except where the row is
-about the trimmed code.
+Schematic simulations of the whole macro with estimated wire loads, through
+`signoff sim signoff/klatick.toml BENCH --corner ...` on this first cut. Figures are
+before trim unless the row is about the trimmed code. Runs stalled by the solver were
+retried by the bench runner.
 
-| Figure | Limit | Value | Source |
+| Figure | Limit | Value | Run |
 |---|---|---|---|
-| Frequency at code 32 | 0.95 to 1.05 MHz | see below | `signoff sim signoff/klatick.toml top --corner tt`, schematic, before trim |
-| Supply current at code 32, bias included | at most 1.25 uA | see below | same run |
-| Temperature drift after trim, 0 to 70 C | within 3% | see below | `signoff sim signoff/klatick.toml temperature --corner tt`, schematic, after trim |
-| DAC DNL, 2 samples | within 0.5 LSB | 0.104 LSB | `signoff sim signoff/klatick.toml dac --corner tt --samples 2`, schematic |
-| DAC LSB unit sigma, 2 samples | under 2% | 1.16% | same run |
+| Frequency at code 32, tt | 0.95 to 1.05 MHz | 0.9958 MHz | top, tt, before trim |
+| Supply current at code 32, bias included, tt | at most 1.25 uA | 0.547 uA | top, tt, before trim |
+| Pulses per ramp, tt | exactly 1 | 1 | top, tt |
+| CMP release after DISCHARGE, tt | (no limit) | 103 ns | top, tt |
+| Frequency at code 32, ss_cold and ff_hot | 0.80 to 1.25 MHz | about 0.74 and 1.33 MHz (missed) | drift runs at codes 63 and 0, scaled |
+| Temperature drift after trim, 0 to 70 C | within 3% | 1.76% tt, 2.95% ss_cold, 0.91% ff_hot | temperature, after trim at 27 C |
+| Supply drift after trim, 1.08 to 1.32 V | at most 4% | 2.24% tt, 3.68% ss_cold, 1.93% ff_hot | supply, after trim at 1.2 V |
+| Untrimmed frequency sigma, 2 samples | at most 3% | 1.26% | trim, tt, 2 samples, before trim |
+| Disabled current, held bias excluded | at most 10 nA at ff_hot | 22.5 nA ff_hot, 11.0 nA tt (missed) | disable |
+| Runts after EN falls | none | 0 tt, 2 ff_hot (missed) | disable |
+| DAC DNL, 2 samples | within 0.5 LSB | 0.104 LSB | dac, tt |
+| DAC LSB unit sigma, 2 samples | under 2% | 1.16% | dac, tt |
 
-The rows that are not met, or whose bench is not built yet, are listed with their best figure
-and the reason in `signoff/pending`, which CI prints.
+Code steps while running (32, 31, 32, 0, 63, 32 in the top bench at tt) disturb the
+following periods by up to 45% and the frequency is still 7 to 8% off 6 us later, because
+switched-off groups keep emptying their channel charge into DAC_OUT. Until that is mended
+the trim rows are not trustworthy, and they are listed as such.
+
+Every row that is missed, or whose bench is not built yet, is listed with its best figure
+and reason in `signoff/pending`, which CI prints. The full sign-off over all corners and
+mismatch samples runs in CI; its report is left in `build/signoff/klatick/report.json`.
 
 The loaded trip voltage of the comparator and divider, in a closed loop with a mirror
 standing in for the DAC at code 32, is in `doc/failures.rst`. It is flat within 0.4% from
@@ -60,7 +74,7 @@ leaves the trim range at those corners.
 | IBIAS | input | 25 nA temperature-flat bias, sunk from this pin; stays biased while EN is low |
 | EN | input | Enable, active high |
 | TRIM[5:0] | input | Static trim code; code 32 is the untrimmed default |
-| OSC | output | One pulse a period, 35 to 80 ns wide |
+| OSC | output | One pulse a period, 20 to 30 ns wide |
 | CLK_READY | output | High from the 16th OSC rising edge after EN rises |
 | CLKOUT | output | OSC, passed whole from the 17th pulse on |
 
