@@ -96,9 +96,10 @@ a second reading of the plan and the specification, in which nothing was simulat
      - Refilling the switched units' channels at wake-up lifts GATE by about 20 mV, and
        an early settled period hides the error.
      - Blocks wake_first_period
-     - Held: each group's driver output carries half a unit of gate per unit on GATE,
-       switched the other way. The wake bench takes the settled period 35 to 40 us
-       after wake-up, about 1.5 GATE time constants, not five.
+     - Held for GATE: each group's driver output carries half a unit of gate per unit
+       on GATE, switched the other way. Still open: the wake bench takes its settled
+       period 34 to 40 us after wake-up, about 1.5 GATE time constants, not five, and
+       the trim bench starts from EN rising; both are listed as open.
      - wake bench.
    * - C4
      - An LSB taken as the average step hides units well over 2% sigma.

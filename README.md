@@ -43,7 +43,8 @@ retried by the bench runner.
 | Supply current at code 32, bias included, tt | at most 1.25 uA | 0.547 uA | top, tt, before trim |
 | Pulses per ramp, tt | exactly 1 | 1 | top, tt |
 | CMP release after DISCHARGE, tt | (no limit) | 103 ns | top, tt |
-| Frequency at code 32, ss_cold and ff_hot | 0.80 to 1.25 MHz | about 0.74 and 1.33 MHz (missed) | drift runs at codes 63 and 0, scaled |
+| Frequency at code 32, ff_hot | 0.80 to 1.25 MHz | 1.336 MHz (missed) | top, ff_hot, before trim |
+| Frequency at code 32, ss_cold | 0.80 to 1.25 MHz | about 0.74 MHz (missed) | supply and temperature runs at code 63, scaled to 32 |
 | Temperature drift after trim, 0 to 70 C | within 3% | 1.76% tt, 2.95% ss_cold, 0.91% ff_hot | temperature, after trim at 27 C |
 | Supply drift after trim, 1.08 to 1.32 V | at most 4% | 2.24% tt, 3.68% ss_cold, 1.93% ff_hot | supply, after trim at 1.2 V |
 | Untrimmed frequency sigma, 2 samples | at most 3% | 1.26% | trim, tt, 2 samples, before trim |
@@ -65,6 +66,25 @@ The loaded trip voltage of the comparator and divider, in a closed loop with a m
 standing in for the DAC at code 32, is in `doc/failures.rst`. It is flat within 0.4% from
 0 to 70 C at tt, but rises 21% at ss_cold and falls 18% at ff_hot, so the code-32 frequency
 leaves the trim range at those corners.
+
+## Bench times
+
+Wall times of single bench runs on an 8-core machine that was running about twice as
+many simulations as it has cores, so the CPU time is roughly half. The whole macro
+simulates at about 12 s per microsecond with 1 ns steps; a stalled run is retried, which
+the times include.
+
+| Bench | Simulated | Time a run |
+|---|---|---|
+| top (60 us) | whole macro with counter | 1638 s at tt |
+| disable (46 us) | whole macro with counter | 1149 s at tt, 1248 s at ff_hot |
+| wake (trim, then 80 us) | whole macro with counter | not measured alone yet |
+| trim (one sample, 15 codes) | macro without counter | about 600 s with two passes; one pass now |
+| temperature, supply | macro without counter, 3 to 6 runs | 783 to 958 s |
+| dac (one sample) | DAC only, DC | 21 to 31 s |
+
+These are well over the planned 90 s a bench and 100 s a trim sample, so CI takes about
+an hour and a half on 8 cores rather than 30 minutes.
 
 ## Ports
 
