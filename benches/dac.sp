@@ -7,10 +7,9 @@ Trim DAC output current against code
 
 .param vdd=1.2
 
-* Tighten the tolerances. At the default reltol GATE settles only to about 10 uV, which leaves
-* up to 2% of an LSB in I(1) - I(0). The default gmin let one mismatch sample converge to a
-* false point with GATE 110 mV high.
-.option reltol=1e-7 vntol=1e-9 gmin=1e-15
+* Tighten reltol. At the default GATE settles only to about 10 uV, which leaves up to 2% of an
+* LSB in I(1) - I(0). Leave vntol alone, since at 1e-8 gmin and source stepping often fail.
+.option reltol=1e-6
 
 * Supply
 VDD VDD 0 {vdd}
@@ -47,49 +46,61 @@ XARRAY VDD GATE DIODE DAC_OUT SRC_BASE SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 trim_array
 .control
 set numdgt=10
 
-* Sweep the code up, then down, and list every operating point. A DC sweep of VCODE starts each
-* code from the last solution and takes about 15 s, where alterparam with a reset takes 130 s.
-* About one sample in a hundred lands on a false point at a carry, with GATE 0.1 to 0.3 V high
-* and the DAC nearly off. GATE is held by the diode and moves by microvolts with code, so any
-* code whose GATE strays by more than 5 mV is solved again by an operating point from scratch.
-dc vcode 0 63 1
-set sweep = $curplot
-let code = 0
-while code < 64
-  set number = "$&code"
-  let current = i(vout)[code]
-  if abs(v(gate)[code] - v(gate)[0]) > 5m
-    echo solving code $number again from scratch in the up pass
-    alter vcode dc = $number
-    op
-    let current = i(vout)
+* Step the code up, then down, with an operating point from scratch at each code.
+* When Newton, gmin and source stepping all fail, ngspice silently returns a short transient
+* instead, with GATE far from settled. GATE is held by the diode and moves by microvolts with
+* code, so a code whose GATE strays from that of code 0 by more than 1 mV is solved again with
+* other iteration settings, and voids the run if it still strays. A DC sweep would be four
+* times faster, but it carried such false points on to the next codes.
+set code = 0
+set step = 1
+set pass = 0
+set direction = up
+while $pass < 2
+  alter vcode dc = $code
+  op
+  if $code = 0
+    if $pass = 0
+      let reference = v(gate)
+      set reference = "$&reference"
+      if abs(v(vdd) - 0.35 - v(gate)) > 0.25
+        echo Error: GATE at code 0 is $&reference V, outside its working range
+      end
+    end
   end
-  if $number = 0
-    echo up $number $&current > dac_codes.txt
-  else
-    echo up $number $&current >> dac_codes.txt
-  end
-  setplot $sweep
-  let code = code + 1
-end
 
-dc vcode 63 0 -1
-set sweep = $curplot
-let index = 0
-while index < 64
-  set number = "$&index"
-  let code = 63 - index
-  set code = "$&code"
-  let current = i(vout)[index]
-  if abs(v(gate)[index] - v(gate)[0]) > 5m
-    echo solving code $code again from scratch in the down pass
-    alter vcode dc = $code
+  if abs(v(gate) - $reference) > 1m
+    echo solving code $code again in the $direction pass
+    option itl1=500 gmin=1e-15
     op
-    let current = i(vout)
+    option itl1=100 gmin=1e-12
+    if abs(v(gate) - $reference) > 1m
+      echo Error: no true operating point at code $code
+    end
   end
-  echo down $code $&current >> dac_codes.txt
-  setplot $sweep
-  let index = index + 1
+
+  let current = i(vout)
+  if $code = 0
+    if $pass = 0
+      echo $direction $code $&current > dac_codes.txt
+    else
+      echo $direction $code $&current >> dac_codes.txt
+    end
+  else
+    echo $direction $code $&current >> dac_codes.txt
+  end
+
+  let next = $code + $step
+  set code = "$&next"
+  if $code > 63
+    set code = 63
+    set step = -1
+    set pass = 1
+    set direction = down
+  end
+  if $code < 0
+    set pass = 2
+  end
 end
 .endc
 

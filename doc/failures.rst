@@ -159,6 +159,25 @@ These came from the block benches of ``power_control`` and ``pulse_generator``.
   is now 3.6 nA in the block bench.
 * VDDL drooped 172 mV at clock edges; two PMOS decaps of 2/4 um bring it to 100 mV.
 
+The trim DAC
+------------
+
+These came from the DAC's own benches, with DAC_OUT held at 0.6 V.
+
+* Switched-source units coupled the rail step into GATE at wake-up: GATE rose about
+  18 mV and the DAC current was 34 to 41% low 1 to 2 us after ENABLE rose, at every
+  corner. Half a unit of gate per switched unit, on GATE with source and drain on the
+  group's NAND output, now cancels it to within 1.7% from 0.5 to 3 us. A dip of about
+  18 mV remains for the first 0.2 us while the rails charge.
+* The NANDs leaked 1.87 nA at ff_hot with every TRIM bit high; ENABLE now drives two
+  stacked NMOS, for 0.61 nA.
+* A DC sweep of the code put about one sample in a hundred on a false operating point,
+  with GATE 0.1 to 0.3 V high, and the default tolerances left up to 0.05 LSB of error.
+  The bench now solves each code afresh with a relative tolerance of 1e-6 and voids any
+  run whose GATE still strays more than 1 mV.
+* alterparam with a reset took 130 s a run, since every reset re-reads the PSP
+  instances; the bench alters a code source instead.
+
 The ready logic
 ---------------
 
