@@ -47,11 +47,12 @@ retried by the bench runner.
 | Frequency at code 32, ss_cold | 0.80 to 1.25 MHz | about 0.74 MHz (missed) | supply and temperature runs at code 63, scaled to 32 |
 | Temperature drift after trim, 0 to 70 C | within 3% | 1.76% tt, 2.95% ss_cold, 0.91% ff_hot | temperature, after trim at 27 C |
 | Supply drift after trim, 1.08 to 1.32 V | at most 4% | 2.24% tt, 3.68% ss_cold, 1.93% ff_hot | supply, after trim at 1.2 V |
-| Untrimmed frequency sigma, 2 samples | at most 3% | 1.26% | trim, tt, 2 samples, before trim |
 | Disabled current, held bias excluded | at most 10 nA at ff_hot | 22.5 nA ff_hot, 11.0 nA tt (missed) | disable |
 | Runts after EN falls | none | 0 tt, 2 ff_hot (missed) | disable |
-| DAC DNL, 2 samples | within 0.5 LSB | 0.104 LSB | dac, tt |
-| DAC LSB unit sigma, 2 samples | under 2% | 1.16% | dac, tt |
+| DAC DNL, 2 samples | within 0.5 LSB | 0.102 LSB | dac, tt |
+| DAC LSB unit sigma, 2 samples | under 2% | 1.23% | dac, tt |
+| Wake-up at the trimmed code (33), tt | first edge 5 us, first period 5%, CLKOUT 25 us | 1.51 us, 1.03%, 17.5 us, no runts or glitches, CLK_READY on the 16th edge | wake, tt, after trim |
+| Untrimmed frequency sigma, 20 samples | at most 3% | 1.86% (mean 0.990 MHz) | trim, tt, inside the clean-clone CI run |
 
 Code steps while running (32, 31, 32, 0, 63, 32 in the top bench at tt) disturb the
 following periods by up to 45% and the frequency is still 7 to 8% off 6 us later, because
@@ -78,10 +79,10 @@ the times include.
 |---|---|---|
 | top (60 us) | whole macro with counter | 1638 s at tt |
 | disable (46 us) | whole macro with counter | 1149 s at tt, 1248 s at ff_hot |
-| wake (trim, then 80 us) | whole macro with counter | not measured alone yet |
+| wake (trim, then 80 us) | whole macro with counter | about 2200 s at tt |
 | trim (one sample, 15 codes) | macro without counter | about 600 s with two passes; one pass now |
 | temperature, supply | macro without counter, 3 to 6 runs | 783 to 958 s |
-| dac (one sample) | DAC only, DC | 21 to 31 s |
+| dac (one sample) | DAC only, DC, every code solved afresh | 24 to 73 s |
 
 These are well over the planned 90 s a bench and 100 s a trim sample, so CI takes about
 an hour and a half on 8 cores rather than 30 minutes.
