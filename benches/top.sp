@@ -19,9 +19,11 @@ CBIAS IBIAS 0 0.5p
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 
-* Trim code 32, then 31 at 30 us, 32 at 36 us, 0 at 42 us, 63 at 48 us, 32 at 54 us
-VT5 TRIM5_IN 0 pwl(0 {vdd} 30u {vdd} 30.001u 0 36u 0 36.001u {vdd} 42u {vdd} 42.001u 0 48u 0 48.001u {vdd})
-VTL TRIML_IN 0 pwl(0 0 30u 0 30.001u {vdd} 36u {vdd} 36.001u 0 48u 0 48.001u {vdd} 54u {vdd} 54.001u 0)
+* Trim code 32, then 31, 32, 0, 63 and 32 at the step times, each step 8 us long so that
+* code 0 at ss_cold still has four whole periods. benches/top_post.py reads these times.
+.param step1=30u step2=38u step3=46u step4=54u step5=62u
+VT5 TRIM5_IN 0 pwl(0 {vdd} {step1} {vdd} {step1+1n} 0 {step2} 0 {step2+1n} {vdd} {step3} {vdd} {step3+1n} 0 {step4} 0 {step4+1n} {vdd})
+VTL TRIML_IN 0 pwl(0 0 {step1} 0 {step1+1n} {vdd} {step2} {vdd} {step2+1n} 0 {step4} 0 {step4+1n} {vdd} {step5} {vdd} {step5+1n} 0)
 XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
 XBT4 TRIM4 TRIML_IN VDDB 0 sg13g2_buf_1
 XBT3 TRIM3 TRIML_IN VDDB 0 sg13g2_buf_1
@@ -43,7 +45,7 @@ CRDY CLK_READY 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 60u
+tran 1n 70u
 wrdata top.txt v(osc) v(clkout) v(clk_ready) i(vdd) v(xdut.xcore.ramp) v(xdut.xcore.cmp) v(xdut.xcore.discharge)
 .endc
 .end

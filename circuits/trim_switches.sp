@@ -13,6 +13,18 @@ XS2 SRC2 OFF2 VDD VDD sg13_lv_pmos w=0.6u l=5u ng=1 ad=0.204p as=0.204p pd=1.88u
 XS1 SRC1 OFF1 VDD VDD sg13_lv_pmos w=0.3u l=5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 2 units
 XS0 SRC0 OFF0 VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit
 
+* Rail pull-downs. An off rail left floating kept its units in weak inversion, and their
+* falling current fed DAC_OUT for about 10 us after a code change. Pulled to VSS, the units
+* cut off within nanoseconds, since DAC_OUT sits below GATE. Minimum devices: a rail holds
+* only about 3 fC of channel charge per unit.
+XRB SRC_BASE OFF_BASE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR5 SRC5 OFF5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR4 SRC4 OFF4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR3 SRC3 OFF3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR2 SRC2 OFF2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR1 SRC1 OFF1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XR0 SRC0 OFF0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * Switch drivers, minimum always-on NAND gates. ENABLE drives two stacked NMOS,
 * so that each gate leaks through two off devices while disabled, whatever its TRIM bit.
 XN_BASEA OFF_BASE ENABLE STACK_BASEA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
