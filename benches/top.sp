@@ -19,9 +19,9 @@ CBIAS IBIAS 0 0.5p
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 
-* Trim code 32, then 31, 32, 0, 63 and 32 at the step times, each step 8 us long so that
+* Trim code 32, then 31, 32, 0, 63 and 32 at the step times, each step 10 us long so that
 * code 0 at ss_cold still has four whole periods. benches/top_post.py reads these times.
-.param step1=30u step2=38u step3=46u step4=54u step5=62u
+.param step1=30u step2=40u step3=50u step4=60u step5=70u
 VT5 TRIM5_IN 0 pwl(0 {vdd} {step1} {vdd} {step1+1n} 0 {step2} 0 {step2+1n} {vdd} {step3} {vdd} {step3+1n} 0 {step4} 0 {step4+1n} {vdd})
 VTL TRIML_IN 0 pwl(0 0 {step1} 0 {step1+1n} {vdd} {step2} {vdd} {step2+1n} 0 {step4} 0 {step4+1n} {vdd} {step5} {vdd} {step5+1n} 0)
 XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
@@ -45,7 +45,7 @@ CRDY CLK_READY 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 70u
+tran 1n 80u
 wrdata top.txt v(osc) v(clkout) v(clk_ready) i(vdd) v(xdut.xcore.ramp) v(xdut.xcore.cmp) v(xdut.xcore.discharge)
 .endc
 .end

@@ -69,104 +69,106 @@ XN0T STACK0B TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 XP0A OFF0 ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XP0T OFF0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Wake-up charge cancellation. When a group turns on, its rail rises about 0.23 V and the
-* units' gate coupling lifts GATE by about 18 mV, which only the 25 nA diode restores (tau near
-* 25 us). Each group's driver output falls at that moment, so unit-sized devices with gate on
-* GATE and source and drain on that output return the same charge. Half a device per unit
-* cancels it to within 1 mV at tt, ss and ff.
+* Wake-up charge cancellation. When a group turns on, its rail rises from VSS to VDD and the
+* units' channel and overlap charge lifts GATE, which only the 25 nA diode restores (tau near
+* 25 us). Each group's driver output falls at that moment, so devices with gate on GATE and
+* source and drain on that output return the same charge. Half a device per unit, each 0.64 um
+* wide against the unit's 0.6 um, leaves 0.03 mV at wake-up and 0.02 mV at code changes at tt,
+* ss and ff (DAC block transient, code 32). Note that 0.6 um leaves +1 mV and 0.72 um -1.7 mV,
+* and 1 mV on GATE moves every DAC current by about 3%.
 
 * base, 47.5 units
-XCBASE_0 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_1 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_2 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_3 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_4 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_5 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_6 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_7 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_8 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_9 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_10 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_11 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_12 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_13 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_14 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_15 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_16 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_17 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_18 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_19 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_20 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_21 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_22 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_23 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_24 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_25 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_26 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_27 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_28 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_29 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_30 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_31 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_32 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_33 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_34 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_35 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_36 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_37 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_38 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_39 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_40 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_41 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_42 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_43 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_44 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_45 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_46 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XCBASE_HALF OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ half unit
+XCBASE_0 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_1 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_2 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_3 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_4 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_5 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_6 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_7 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_8 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_9 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_10 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_11 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_12 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_13 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_14 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_15 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_16 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_17 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_18 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_19 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_20 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_21 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_22 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_23 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_24 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_25 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_26 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_27 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_28 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_29 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_30 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_31 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_32 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_33 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_34 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_35 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_36 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_37 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_38 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_39 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_40 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_41 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_42 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_43 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_44 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_45 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_46 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCBASE_HALF OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.32u l=40u ng=1 ad=0.1088p as=0.1088p pd=1.32u ps=1.32u $ half unit
 
 * group 5, 16 units
-XC5_0 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_1 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_2 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_3 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_4 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_5 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_6 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_7 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_8 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_9 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_10 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_11 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_12 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_13 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_14 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC5_15 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XC5_0 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_1 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_2 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_3 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_4 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_5 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_6 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_7 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_8 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_9 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_10 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_11 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_12 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_13 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_14 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_15 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 4, 8 units
-XC4_0 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_1 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_2 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_3 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_4 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_5 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_6 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC4_7 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XC4_0 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_1 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_2 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_3 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_4 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_5 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_6 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_7 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 3, 4 units
-XC3_0 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC3_1 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC3_2 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC3_3 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XC3_0 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC3_1 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC3_2 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC3_3 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 2, 2 units
-XC2_0 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XC2_1 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XC2_0 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC2_1 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 1, 1 units
-XC1_0 OFF1 GATE OFF1 VDD sg13_lv_pmos w=0.6u l=40u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XC1_0 OFF1 GATE OFF1 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 0, 0.5 units
-XC0_HALF OFF0 GATE OFF0 VDD sg13_lv_pmos w=0.3u l=40u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ half unit
+XC0_HALF OFF0 GATE OFF0 VDD sg13_lv_pmos w=0.32u l=40u ng=1 ad=0.1088p as=0.1088p pd=1.32u ps=1.32u $ half unit
 
 .ends trim_switches

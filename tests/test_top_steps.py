@@ -6,11 +6,11 @@ from benches.top_post import DECK, deck_times
 
 
 def test_times_from_the_deck():
-    # Read the committed deck, whose steps are 8 us apart from 30 us and whose run ends at 70 us
+    # Read the committed deck, whose steps are 10 us apart from 30 us and whose run ends at 80 us
     steps, stop = deck_times(DECK.read_text())
     print("steps:", steps, "stop:", stop)
-    assert steps == pytest.approx([30e-6, 38e-6, 46e-6, 54e-6, 62e-6])
-    assert stop == pytest.approx(70e-6)
+    assert steps == pytest.approx([30e-6, 40e-6, 50e-6, 60e-6, 70e-6])
+    assert stop == pytest.approx(80e-6)
 
 
 def test_times_in_the_written_order():
