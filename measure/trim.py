@@ -8,18 +8,23 @@ TARGET_HZ = 1.0e6
 BOUNDING_STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
 
 
-def sequenced_frequencies(time, osc, vdd, codes: Sequence[int], skip: int = 1) -> Dict[int, float]:
+def sequenced_frequencies(time, osc, vdd, codes: Sequence[int], skip: int = 1, keep_last: bool = False) -> Dict[int, float]:
     """Frequency of each code when codes[p] runs from OSC rising edge p to edge p + 1.
 
-    Positions before skip (the wake-up) are left out; a code met twice keeps its
-    earlier period, the one least disturbed by code changes.
+    Positions before skip (the wake-up) are left out. A code met twice keeps its
+    earlier period, or with keep_last its later one, which lets a run give each code
+    two periods and measure the second, after the code change has settled.
     """
     edges = rising_edges(time, osc, vdd)
     if len(edges) < len(codes):
         raise ValueError(f"{len(edges)} OSC rising edges, but {len(codes)} are needed for {len(codes) - 1} periods")
     found = {}
     for position in range(max(1, skip), len(codes)):
-        found.setdefault(codes[position], 1.0 / (edges[position] - edges[position - 1]))
+        frequency = 1.0 / (edges[position] - edges[position - 1])
+        if keep_last:
+            found[codes[position]] = frequency
+        else:
+            found.setdefault(codes[position], frequency)
     return found
 
 

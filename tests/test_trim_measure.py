@@ -42,3 +42,17 @@ def test_sequenced_frequencies_follow_the_edges():
     assert 32 not in found
     with pytest.raises(ValueError, match="are needed"):
         sequenced_frequencies(time, osc, VDD, [32, 5, 9, 5, 7])
+
+
+def test_sequenced_frequencies_keep_the_later_period():
+    print("codes 5, 5, 9, 9 after the wake-up period, each first period disturbed")
+    edges = [0.5e-6, 1.5e-6, 2.0e-6, 2.8e-6, 3.0e-6]
+    time, osc = train(edges, 3.5e-6)
+    codes = [32, 5, 5, 9, 9]
+    later = sequenced_frequencies(time, osc, VDD, codes, keep_last=True)
+    earlier = sequenced_frequencies(time, osc, VDD, codes)
+    assert later[5] == pytest.approx(2.0e6, rel=1e-3)
+    assert later[9] == pytest.approx(5.0e6, rel=1e-3)
+    assert earlier[5] == pytest.approx(1.0e6, rel=1e-3)
+    assert earlier[9] == pytest.approx(1.25e6, rel=1e-3)
+    assert 32 not in later
