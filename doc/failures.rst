@@ -103,11 +103,17 @@ switching point, with either matrix solver, and relaxed tolerances only moved th
 
 Fix, in part: the latch is gone. Once armed, OSC_L follows CMP through the set detector,
 since the comparator's regeneration already holds CMP high from the trip until the ramp
-is discharged. The detector nodes each get a small NMOS gate of 1 to 4 fF; runs use
-1 ns step limits and a 1e-15 C charge tolerance; and the benches retry a stalled run
-with the other matrix solver and shorter step limits. A 1 TOhm shunt on every
-node (the simulator option rshunt) lets the disabled operating point converge, which
-adds about 1 pA a node.
+is discharged. The detector nodes each get a small NMOS gate of 1 to 4 fF, and a 1 TOhm
+shunt on every node (the simulator option rshunt) lets the disabled operating point
+converge, which adds about 1 pA a node.
+
+The remaining stalls end with a time step near 1e-20 s, mostly with no node named and
+sometimes on GATE or a TRIM input. In the first 15 us of the top bench at tt, step limits
+of 10 and 20 ns gave periods within 0.05% of those with 1 ns steps, in about half the
+time. Without the counter and at a relative tolerance of 1e-3, those limits stalled at the
+first OSC edge every time, and at 3e-4 the run went through. Runs now use reltol 3e-4 and
+20 ns step limits, and the benches retry a stalled run with the other matrix solver and
+with 10 ns and 5 ns limits.
 
 Spurious first pulse, then a dead oscillator at ff_hot
 ------------------------------------------------------
@@ -134,16 +140,32 @@ nearest 1.00 MHz.
 Code changes while running disturb the ramp for microseconds
 -------------------------------------------------------------
 
-With the groups switched at their source rails, a group that turns off keeps conducting
-while its floating rail decays, and its long units empty their channel charge through
-DAC_OUT into RAMP. A group that turns on refills them partly from DAC_OUT. In the trim
-bench at tt, stepping the code at each OSC edge gave periods of 0.40 to 0.73 us where
-0.8 to 1.3 us were due, so per-period figures after a code change are not the code's.
+With the groups switched at their source rails, a group that turned off kept conducting
+in weak inversion while its floating rail decayed, so its falling current fed DAC_OUT for
+about 10 us. Each change also kicked GATE by 5 to 7 mV (DAC block transient at tt). In the
+top bench at tt, the first whole period after a code step was up to 45% off.
 
-Fix, in part: the drift and wake benches trim with one code a run, held from wake-up on.
-Still open: the trim bench steps codes while running, so its step, reach and error
-figures are listed as not yet trustworthy in ``signoff/pending``. Holding an off rail at
-GATE, or settling about 20 us after each change, are the candidates.
+Fix: an NMOS pull-down on every rail (``XRB``, ``XR0`` to ``XR5``) takes an off rail to VSS.
+The units then cut off within nanoseconds, because DAC_OUT sits below GATE, and the GATE
+kick of a code change falls to 0.02 mV. The first whole period after a step in the top bench
+at tt is now within 0.2% of the settled one for the steps 32 to 31, 31 to 32, 32 to 0 and
+0 to 63, and 4.9% for 63 to 32.
+
+Still there by design: the units that a change turns on fill their channels partly from
+DAC_OUT, which drops by up to 0.24 V and takes about 0.2 us to recover, so the period that
+starts at the change is up to 15% long. The trim bench therefore runs each code for two
+periods and measures the second.
+
+Wake-up kick with full-swing rails
+----------------------------------
+
+With the rails pulled to VSS, they now swing the full supply at wake-up, and the extra
+overlap charge lifted GATE by 1 mV (DAC block transient, ``benches/blocks/dac_kick.sp``).
+GATE then recovered with its 25 us time constant, and the code-32 frequency crept up by 1.3%
+over the first 60 us of the top bench at tt and by 3.8% at ss_cold.
+
+Fix: the compensation devices are 0.64 um wide instead of 0.6 um. The kick is now 0.03 mV at
+tt, ss and ff, and code changes leave 0.02 mV.
 
 The power control and pulse generator
 -------------------------------------
