@@ -53,6 +53,7 @@ retried by the bench runner.
 | DAC LSB unit sigma, 2 samples | under 2% | 1.23% | dac, tt |
 | Wake-up at the trimmed code (33), tt | first edge 5 us, first period 5%, CLKOUT 25 us | 1.51 us, 1.03%, 17.5 us, no runts or glitches, CLK_READY on the 16th edge | wake, tt, after trim |
 | Untrimmed frequency sigma, 20 samples | at most 3% | 1.86% (mean 0.990 MHz) | trim, tt, inside the clean-clone CI run |
+| RMS period jitter, estimated from .noise (stretch) | at most 0.5% | 0.382% tt, 0.257% ss_cold, 0.556% ff_hot (missed) | jitter, code 32, before trim |
 
 Code steps while running (32, 31, 32, 0, 63, 32 in the top bench at tt) disturb the
 following periods by up to 45% and the frequency is still 7 to 8% off 6 us later, because
@@ -83,6 +84,7 @@ the times include.
 | trim (one sample, 15 codes) | macro without counter | about 600 s with two passes; one pass now |
 | temperature, supply | macro without counter, 3 to 6 runs | 783 to 958 s |
 | dac (one sample) | DAC only, DC, every code solved afresh | 24 to 73 s |
+| jitter | macro without counter, RAMP held, one transient, two operating points, two .noise runs | 14 s at ff_hot |
 
 These are well over the planned 90 s a bench and 100 s a trim sample, so CI takes about
 an hour and a half on 8 cores rather than 30 minutes.
