@@ -2,9 +2,11 @@
 
 .subckt trim_switches VDD VSS ENABLE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DIODE SRC_BASE SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 GATE
 
-* Source switches, 0.15u of width per unit so that every rail, the diode's too, drops the same
+* Source switches, 0.15u of width per unit at L=5u so that every rail, the diode's too, drops the same
 * 0.5 to 1 mV. L=5u keeps the off leakage near 20 pA per um of width at ff and 70 C.
-XSD DIODE VSS VDD VDD sg13_lv_pmos w=3.75u l=5u ng=1 ad=1.275p as=1.275p pd=8.18u ps=8.18u $ always on, 25 units
+* The diode's switch is always on, so it has the same W/L on a fifth of the length: its gate sees the
+* whole supply, and 19 um2 of it tunnelled 7 nA at ff and 70 C while disabled.
+XSD DIODE VSS VDD VDD sg13_lv_pmos w=0.75u l=1u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ always on, 25 units, 0.75 um2
 XSB SRC_BASE OFF_BASE VDD VDD sg13_lv_pmos w=14.25u l=5u ng=1 ad=4.845p as=4.845p pd=29.18u ps=29.18u $ 95 units
 XS5 SRC5 OFF5 VDD VDD sg13_lv_pmos w=4.8u l=5u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ 32 units
 XS4 SRC4 OFF4 VDD VDD sg13_lv_pmos w=2.4u l=5u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ 16 units

@@ -208,3 +208,27 @@ The ready logic
 * Icarus cannot be restarted inside one ngspice process, so a bench that includes the
   co-simulated counter runs exactly one analysis. The trim and drift benches therefore
   use ``klatick_core`` with READY_L and CLKOUT_L tied low by kit cells.
+
+No oscillation at ss and 70 C: an unsettled operating point
+-----------------------------------------------------------
+
+The temperature bench at ss_cold found no OSC edge in its 70 C run. At that point the
+solver's own operating point failed and it fell back to a short transient, 10 us by
+default. The bias line GATE (25 nA into about 20 pF) was left at 0.97 V against 0.86 V in a
+plain DC solution, so the mirrors ran at a few percent of their current, the divider
+reference took 20 us to rise and DISCHARGE held the ramp for the whole run.
+
+Fix: every simulation runs that fallback for 200 us (``[spice] init`` in the sign-off
+configuration). GATE then starts at 0.858 V and the first OSC edge comes within 1 us of
+wake-up, as at the other temperatures. The temperature bench at ss_cold now gives 2.61%.
+
+Disabled current: gate leakage of the diode's switch
+----------------------------------------------------
+
+With EN low at ff_hot, a DC solution with one supply per block gave 14.8 nA above the
+bias, 9.4 nA of it in the trim switches. The always-on switch of the diode rail, 3.75/5 um
+with its gate on VSS, tunnelled 7.2 nA through 19 um2 of gate at the full supply.
+
+Fix: the switch keeps its W/L at a fifth of the length, 0.75/1 um. Its drop at 25 nA stays
+that of the other rails, and the block total falls to 7.9 nA (same DC solution).
+
