@@ -85,8 +85,9 @@ set numdgt=8
 * Find the trip with a slow ramp
 * A DC sweep stops with an error where the regeneration folds the comparator's
 * transfer, so the trip is taken from a transient at 25 mV/us, 17 times slower
-* than the ramp at code 32, which leaves it quasi-static.
-tran 1n 10.5u 0.5u 20n
+* than the ramp at code 32, which leaves it quasi-static. Steps of 20 ns stalled at the trip
+* at ff_hot.
+tran 1n 10.5u 0.5u 10n
 meas tran trip_level find v(ramp) when v(cmp)=0.6 rise=1
 let half_level = trip_level / 2
 let noise_level = trip_level - 10m

@@ -19,6 +19,13 @@ FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR
 ATTEMPTS = [("klu", "20n"), ("sparse", "20n"), ("klu", "10n"), ("sparse", "10n"), ("klu", "5n"), ("sparse", "5n")]
 
 
+# When the operating point falls back to a transient, run it for 200 us, since the default
+# 10 us left the bias line GATE (25 nA into about 20 pF) 110 mV off at ss and 70 C, and the
+# oscillator did not start within the run (temperature bench, ss_cold). The macro benches
+# start with EN low, so nothing switches in that transient.
+FALLBACK_OP = "optran 1 1 1 100n 200u 0"
+
+
 class RunError(Exception):
     pass
 
@@ -143,7 +150,7 @@ def run_with_retries(folder, name, text):
         raise RunError(f"{name}: no '.control' block with a 'tran 1n STOP' line to set the step limit in")
     for attempt, (solver, step) in enumerate(ATTEMPTS, start=1):
         changed = re.sub(r"(?m)^tran 1n (\S+)$", f"tran 1n \\1 0 {step}", text)
-        changed = re.sub(r"(?m)^\.control", f".option {solver}\n.control", changed, count=1)
+        changed = re.sub(r"(?m)^\.control", f".option {solver}\n.control\n{FALLBACK_OP}", changed, count=1)
         try:
             run(folder, f"{name}_{attempt}" if attempt > 1 else name, changed)
             return attempt

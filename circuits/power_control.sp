@@ -86,8 +86,13 @@ XMSNP1 SENSE_B ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.0
 XMSNP2 SENSE_B VDDL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ strong against the weak pull-down
 
 * release chain, HOLD then RESET_B then isolation
-XMRLN1 VALID SENSE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum
-XMRLP1 VALID SENSE_B VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, off while disabled
+* VALID rises slowly, so HOLD is released 15 to 50 ns after VDDL is valid. The comparator wakes in its
+* tripped state within about 1 ns of ENABLE, and the arming latch must not see CMP low before that. With a
+* fast VALID, HOLD fell 0.8 ns after CMP rose at wake-up from a long disable, and 0.4 ns before it after a
+* 10 us disable, while VDDL was still high; the pulse generator then armed and sent a 100 ns pulse.
+XMRLN1 VALID SENSE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, VALID still falls at once
+XMRLP1 VALID SENSE_B VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ starved, about 0.2 uA into VALID
+XMRLC VSS VALID VSS VSS sg13_lv_nmos w=1u l=1.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ about 12 fF on VALID, no gate voltage while disabled
 XMRLN2 HOLD VALID HOLD_S VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked, drives about 5 fF
 XMRLN3 HOLD_S VALID VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked
 XMRLP2 HOLD VALID VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ drives about 5 fF

@@ -76,8 +76,9 @@ XP0T OFF0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 * 25 us). Each group's driver output falls at that moment, so devices with gate on GATE and
 * source and drain on that output return the same charge. Half a device per unit, each 0.64 um
 * wide against the unit's 0.6 um, leaves 0.03 mV at wake-up and 0.02 mV at code changes at tt,
-* ss and ff (DAC block transient, code 32). Note that 0.6 um leaves +1 mV and 0.72 um -1.7 mV,
-* and 1 mV on GATE moves every DAC current by about 3%.
+* ss and ff (DAC block transient with DAC_OUT held at 0.6 V, code 32, before the six wake-up
+* devices below were added). Note that 0.6 um leaves +1 mV and 0.72 um -1.7 mV, and 1 mV on GATE
+* moves every DAC current by about 3%.
 
 * base, 47.5 units
 XCBASE_0 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
@@ -128,6 +129,18 @@ XCBASE_44 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p 
 XCBASE_45 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 XCBASE_46 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 XCBASE_HALF OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.32u l=40u ng=1 ad=0.1088p as=0.1088p pd=1.32u ps=1.32u $ half unit
+
+* wake-up only, six more on OFF_BASE
+* At wake-up DAC_OUT also rises from about 0.05 V to its 0.55 V operating level, and the units'
+* drain overlap lifted GATE by a further 1.0 to 1.3 mV at every corner (macro without counter, code 32,
+* GATE 2.7 to 5.7 us after EN rises). OFF_BASE falls only at wake-up, never at a code change, so devices on
+* it cancel that alone: six leave -0.09 mV at tt, -0.05 mV at ss_cold and -0.3 mV at ff_hot.
+XCWAKE_0 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCWAKE_1 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCWAKE_2 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCWAKE_3 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCWAKE_4 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XCWAKE_5 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
 * group 5, 16 units
 XC5_0 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u

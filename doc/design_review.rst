@@ -55,7 +55,8 @@ a second reading of the plan and the specification, in which nothing was simulat
      - No defined wake-up order or reset for the switched logic.
      - Blocks the wake rows
      - The header turns on first; HOLD, RESET_B and the isolation are released in turn
-       once VDDL is sensed valid; an always-on clamp holds RAMP at 0 V while disabled;
+       once VDDL is sensed valid, HOLD 15 to 50 ns later so that the comparator has woken
+       in its tripped state first; an always-on clamp holds RAMP at 0 V while disabled;
        the pulse generator keeps RAMP discharged until the comparator has released once.
      - wake bench from the disabled operating point and after a 10 us disable,
        ready_edge_min and ready_edge_max (the OSC edge that raises CLK_READY).
@@ -97,10 +98,13 @@ a second reading of the plan and the specification, in which nothing was simulat
        an early settled period hides the error.
      - Blocks wake_first_period
      - Held for GATE: each group's driver output carries half a unit of gate per unit
-       on GATE, switched the other way. Still open: the wake bench takes its settled
-       period 34 to 40 us after wake-up, about 1.5 GATE time constants, not five, and
-       the trim bench starts from EN rising; both are listed as open.
-     - wake bench.
+       on GATE, switched the other way, and six more devices on the base group's
+       driver cancel the rise of DAC_OUT at wake-up. GATE now ends within 0.3 mV of its
+       disabled value at every corner, against 1.0 to 1.3 mV without them. The trim
+       bench measures each code on its second period. Still open: the wake bench takes
+       its settled period 34 to 40 us after wake-up, about 1.3 GATE time constants, not
+       five; this is listed as open.
+     - wake bench; trim bench; macro runs of GATE after wake-up in the failures.
    * - C4
      - An LSB taken as the average step hides units well over 2% sigma.
      - Blocks dac_unit_sigma

@@ -232,3 +232,32 @@ with its gate on VSS, tunnelled 7.2 nA through 19 um2 of gate at the full supply
 Fix: the switch keeps its W/L at a fifth of the length, 0.75/1 um. Its drop at 25 nA stays
 that of the other rails, and the block total falls to 7.9 nA (same DC solution).
 
+GATE creeps for tens of microseconds after wake-up
+--------------------------------------------------
+
+In the trim bench at tt, GATE ended the wake-up 1.35 mV above its disabled value and
+took the whole run to recover, so the frequency crept up by about 3% from the first code
+to the last, and each adjacent step read about 0.15% large. The compensation devices,
+checked in a DAC block bench with DAC_OUT held at 0.6 V, had missed one term: in the
+macro DAC_OUT rises from about 0.05 V while disabled to 0.55 V, and the units' drain
+overlap couples that rise onto GATE. Without the counter and at code 32 it left 1.19 mV
+at tt, 1.08 mV at ss_cold and 1.02 mV at ff_hot.
+
+Fix: six more compensation devices on OFF_BASE, which falls only at wake-up and never at
+a code change, so code changes keep their balance. GATE now ends within -0.09 mV at tt,
+-0.05 mV at ss_cold and -0.30 mV at ff_hot of its disabled value (same runs).
+
+A 100 ns pulse at wake-up after a short disable
+-----------------------------------------------
+
+In the wake bench at tt, the wake-up that follows a 10 us disable sent an OSC pulse 4 ns
+after EN rose, 100 ns wide, so the first period read 50% off. VDDL was still near the
+supply, so HOLD fell 1 ns after EN, 0.4 ns before the comparator's CMP rose into its
+tripped wake-up state. The arming latch took that low CMP as the release it waits for,
+and the rising CMP then set the pulse. After a long disable the same margin was only
+0.8 ns the other way.
+
+Fix: the pull-up of VALID, which releases HOLD, is a starved 0.15/8 um PMOS into about
+12 fF, so HOLD falls 16 to 20 ns after EN at tt, ss_cold and ff_hot, after CMP has risen
+(macro with counter, EN low from 6 to 16 us). VALID still falls at once on a disable.
+
