@@ -32,37 +32,48 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Schematic simulations of the whole macro with estimated wire loads, through
-`signoff sim signoff/klatick.toml BENCH --corner ...` on this first cut. Figures are
-before trim unless the row is about the trimmed code. Runs stalled by the solver were
-retried by the bench runner.
+Single schematic simulations of the whole macro with estimated wire loads, each from
+`signoff sim signoff/klatick.toml BENCH --corner CORNER --samples 0` (no mismatch) on the
+revision that carries this README, unless the run column says otherwise. Figures are
+before trim unless the row is about the trimmed code. The full sign-off over corners and
+mismatch samples runs in CI and leaves its figures in `build/signoff/klatick/report.json`.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Frequency at code 32, tt | 0.95 to 1.05 MHz | 0.9958 MHz | top, tt, before trim |
-| Supply current at code 32, bias included, tt | at most 1.25 uA | 0.547 uA | top, tt, before trim |
+| Frequency at code 32, tt | 0.95 to 1.05 MHz | 1.0011 MHz | top, tt, before trim |
+| Supply current at code 32, bias included, tt | at most 1.25 uA | 0.549 uA | top, tt, before trim |
 | Pulses per ramp, tt | exactly 1 | 1 | top, tt |
-| CMP release after DISCHARGE, tt | (no limit) | 103 ns | top, tt |
-| Frequency at code 32, ff_hot | 0.80 to 1.25 MHz | 1.336 MHz (missed) | top, ff_hot, before trim |
-| Frequency at code 32, ss_cold | 0.80 to 1.25 MHz | about 0.74 MHz (missed) | supply and temperature runs at code 63, scaled to 32 |
-| Temperature drift after trim, 0 to 70 C | within 3% | 1.76% tt, 2.95% ss_cold, 0.91% ff_hot | temperature, after trim at 27 C |
-| Supply drift after trim, 1.08 to 1.32 V | at most 4% | 2.24% tt, 3.68% ss_cold, 1.93% ff_hot | supply, after trim at 1.2 V |
-| Disabled current, held bias excluded | at most 10 nA at ff_hot | 22.5 nA ff_hot, 11.0 nA tt (missed) | disable |
-| Runts after EN falls | none | 0 tt, 2 ff_hot (missed) | disable |
-| DAC DNL, 2 samples | within 0.5 LSB | 0.102 LSB | dac, tt |
-| DAC LSB unit sigma, 2 samples | under 2% | 1.23% | dac, tt |
-| Wake-up at the trimmed code (33), tt | first edge 5 us, first period 5%, CLKOUT 25 us | 1.51 us, 1.03%, 17.5 us, no runts or glitches, CLK_READY on the 16th edge | wake, tt, after trim |
-| Untrimmed frequency sigma, 20 samples | at most 3% | 1.86% (mean 0.990 MHz) | trim, tt, inside the clean-clone CI run |
-| RMS period jitter, estimated from .noise (stretch) | at most 0.5% | 0.382% tt, 0.257% ss_cold, 0.556% ff_hot (missed) | jitter, code 32, before trim |
+| CMP release after DISCHARGE, tt | (no limit) | 102 ns | top, tt |
+| Frequency at code 32, ss_cold | 0.80 to 1.25 MHz | 0.733 MHz (missed) | top and trim, ss_cold, before trim |
+| Frequency at code 32, ff_hot | 0.80 to 1.25 MHz | 1.341 MHz (missed) | trim, ff_hot, before trim |
+| Frequency at codes 0 and 63 | code 0 at most 1.01, code 63 at least 0.99 MHz | 0.751 and 1.240 tt; 0.551 and 0.906 ss_cold (missed); 1.006 and 1.661 ff_hot (code 0 misses once mismatch is added) | trim, each corner |
+| Best code's error from 1.00 MHz | within 1% | 0.14% tt (code 32), 9.37% ss_cold (code 63, missed), 0.63% ff_hot (code 0) | trim, each corner |
+| Largest step between adjacent codes | at most 1.2% | 1.044% tt, 1.053% ss_cold, 1.039% ff_hot | trim, each corner |
+| Temperature drift after trim, 0 to 70 C | within 3% | 1.53% tt, 2.61% ss_cold, 1.06% ff_hot | temperature, after trim at 27 C |
+| Supply drift after trim, 1.08 to 1.32 V | at most 4% | 1.88% tt, 3.34% ss_cold, 1.80% ff_hot | supply, after trim at 1.2 V |
+| Disabled current, held bias excluded | at most 10 nA at ff_hot | 8.54 nA ff_hot, 1.38 nA tt | disable |
+| Runts after EN falls | none | 0 at tt and ff_hot; 0 at ss_cold in a run before the shorter diode switch and the slower HOLD release | disable |
+| Wake-up at the trimmed code | first edge 5 us, first period 5%, CLKOUT 25 us | first edge 1.51, 1.62 and 1.97 us; first period 0.09%, 0.12% and 0.39%; CLKOUT 17.5, 19.3 and 17.9 us at tt, ss_cold and ff_hot (codes 32, 63 and 0); no runts or CLKOUT glitches; CLK_READY on the 16th edge; both wake-ups (from the disabled operating point, and after a 10 us disable) | wake, after trim |
+| RMS period jitter, estimated from .noise (stretch) | at most 0.5% | 0.384% tt, 0.257% ss_cold, 0.558% ff_hot (missed) | jitter, code 32, before trim |
+| DAC DNL, 30 samples | within 0.5 LSB | 0.19 LSB | dac, tt, an earlier revision with the same array and the older diode switch |
+| DAC LSB unit sigma, 30 samples | under 2% | 1.62% | dac, tt, an earlier revision with the same array and the older diode switch |
 
-Code steps while running (32, 31, 32, 0, 63, 32 in the top bench at tt) disturb the
-following periods by up to 45% and the frequency is still 7 to 8% off 6 us later, because
-switched-off groups keep emptying their channel charge into DAC_OUT. Until that is mended
-the trim rows are not trustworthy, and they are listed as such.
+Some runs come from earlier states of this revision. The top and trim runs, and the
+jitter runs at tt and ss_cold, precede the slower HOLD release, which moves only the
+wake-up, by about 17 ns. The temperature run at ss_cold also precedes the six wake-up
+compensation devices on GATE. The supply and disable runs at ss_cold also precede the
+shorter diode switch and the long fallback operating point.
+
+Each code is measured on its second period in the trim bench. A code change while running
+turns groups on, and their units draw channel charge from DAC_OUT, so the period that
+follows the change is up to 15% long at tt (top bench, steps 32, 31, 32, 0, 63, 32, and
+trim bench). The next period is within 0.03% of the settled frequency of the top bench at
+codes 0, 31, 32 and 63 at tt, and code 0 measured at the start and at the end of the trim
+run differs by 0.015%. The trim code is a static input, so this matters only to benches
+that step it.
 
 Every row that is missed, or whose bench is not built yet, is listed with its best figure
-and reason in `signoff/pending`, which CI prints. The full sign-off over all corners and
-mismatch samples runs in CI; its report is left in `build/signoff/klatick/report.json`.
+and reason in `signoff/pending`, which CI prints.
 
 The loaded trip voltage of the comparator and divider, in a closed loop with a mirror
 standing in for the DAC at code 32, is in `doc/failures.rst`. It is flat within 0.4% from
@@ -71,23 +82,22 @@ leaves the trim range at those corners.
 
 ## Bench times
 
-Wall times of single bench runs on an 8-core machine that was running about twice as
-many simulations as it has cores, so the CPU time is roughly half. The whole macro
-simulates at about 12 s per microsecond with 1 ns steps; a stalled run is retried, which
-the times include.
+Wall times of the single runs above on an 8-core machine that ran five to nine
+simulations at once. Runs use 20 ns step limits, and a run that stalls is retried with
+the other matrix solver and shorter limits; the times include the retries.
 
 | Bench | Simulated | Time a run |
 |---|---|---|
-| top (60 us) | whole macro with counter | 1638 s at tt |
-| disable (46 us) | whole macro with counter | 1149 s at tt, 1248 s at ff_hot |
-| wake (trim, then 80 us) | whole macro with counter | about 2200 s at tt |
-| trim (one sample, 15 codes) | macro without counter | about 600 s with two passes; one pass now |
-| temperature, supply | macro without counter, 3 to 6 runs | 783 to 958 s |
-| dac (one sample) | DAC only, DC, every code solved afresh | 24 to 73 s |
-| jitter | macro without counter, RAMP held, one transient, two operating points, two .noise runs | 14 s at ff_hot |
+| top (80 us) | whole macro with counter | 871 s at tt, 661 s at ss_cold |
+| disable (46 us) | whole macro with counter | 419 s at tt, 488 s at ff_hot |
+| wake (trim, then 80 us) | whole macro with counter, after a trim search without it | 976 s at tt, 946 s at ss_cold, 1055 s at ff_hot |
+| trim (one sample, 12 codes twice) | macro without counter | 326 s at tt, 289 s at ss_cold, 328 s at ff_hot; 384 to 405 s a sample with 8 mismatch samples at once at ss_cold |
+| temperature, supply | macro without counter, 3 to 6 runs | 191 and 195 s at tt, 260 and 265 s at ff_hot |
+| dac (one sample) | DAC only, DC, every code solved afresh | 24 to 73 s (earlier revision) |
+| jitter | macro without counter, RAMP held, one transient, two operating points, two .noise runs | 17 s at tt, 30 s at ss_cold, 25 s at ff_hot |
 
-These are well over the planned 90 s a bench and 100 s a trim sample, so CI takes about
-an hour and a half on 8 cores rather than 30 minutes.
+These are over the planned 90 s a bench and 100 s a trim sample, so CI takes over an hour
+on 8 cores rather than 30 minutes.
 
 ## Ports
 
