@@ -55,8 +55,8 @@ mismatch samples runs in CI and leaves its figures in `build/signoff/klatick/rep
 | Runts after EN falls | none | 0 at tt and ff_hot; 0 at ss_cold in a run before the shorter diode switch and the slower HOLD release | disable |
 | Wake-up at the trimmed code | first edge 5 us, first period 5%, CLKOUT 25 us | first edge 1.51, 1.62 and 1.97 us; first period 0.09%, 0.12% and 0.39%; CLKOUT 17.5, 19.3 and 17.9 us at tt, ss_cold and ff_hot (codes 32, 63 and 0); no runts or CLKOUT glitches; CLK_READY on the 16th edge; both wake-ups (from the disabled operating point, and after a 10 us disable) | wake, after trim |
 | RMS period jitter, estimated from .noise (stretch) | at most 0.5% | 0.384% tt, 0.257% ss_cold, 0.558% ff_hot (missed) | jitter, code 32, before trim |
-| DAC DNL, 30 samples | within 0.5 LSB | 0.19 LSB | dac, tt, an earlier revision with the same array and the older diode switch |
-| DAC LSB unit sigma, 30 samples | under 2% | 1.62% | dac, tt, an earlier revision with the same array and the older diode switch |
+| DAC DNL, 30 samples | within 0.5 LSB | 0.198 LSB ss_cold, monotonic in every sample; 0.19 LSB tt | dac, ss_cold with 30 mismatch samples; tt from an earlier revision with the same array and the older diode switch |
+| DAC LSB unit sigma, 30 samples | under 2% at tt | 1.62% tt, 1.31% ss_cold | dac, as above |
 
 Some runs come from earlier states of this revision. The top and trim runs, and the
 jitter runs at tt and ss_cold, precede the slower HOLD release, which moves only the
@@ -93,7 +93,7 @@ the other matrix solver and shorter limits; the times include the retries.
 | wake (trim, then 80 us) | whole macro with counter, after a trim search without it | 976 s at tt, 946 s at ss_cold, 1055 s at ff_hot |
 | trim (one sample, 12 codes twice) | macro without counter | 326 s at tt, 289 s at ss_cold, 328 s at ff_hot; 384 to 405 s a sample with 8 mismatch samples at once at ss_cold |
 | temperature, supply | macro without counter, 3 to 6 runs | 191 and 195 s at tt, 260 and 265 s at ff_hot |
-| dac (one sample) | DAC only, DC, every code solved afresh | 24 to 73 s (earlier revision) |
+| dac (one sample) | DAC only, DC, every code solved afresh | 58 to 99 s a sample with 30 samples at once at ss_cold |
 | jitter | macro without counter, RAMP held, one transient, two operating points, two .noise runs | 17 s at tt, 30 s at ss_cold, 25 s at ff_hot |
 
 These are over the planned 90 s a bench and 100 s a trim sample, so CI takes over an hour
