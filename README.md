@@ -58,6 +58,24 @@ mismatch samples runs in CI and leaves its figures in `build/signoff/klatick/rep
 | DAC DNL, 30 samples | within 0.5 LSB | 0.198 LSB ss_cold, monotonic in every sample; 0.19 LSB tt | dac, ss_cold with 30 mismatch samples; tt from an earlier revision with the same array and the older diode switch |
 | DAC LSB unit sigma, 30 samples | under 2% at tt | 1.62% tt, 1.31% ss_cold | dac, as above |
 
+The clean-clone CI run of this revision (`.ci/run`, 24 December 2026, 72 minutes of
+sign-off simulation on 8 cores, schematic) ended SIGNOFF OPEN and gave, over every corner
+and its mismatch samples:
+
+| Row | Limit | Worst value in CI |
+|---|---|---|
+| frequency_typical, active_current | 0.95 to 1.05 MHz; 1.25 uA | 1.0011 MHz; 0.550 uA (tt) |
+| frequency_corners | 0.80 to 1.25 MHz | 0.733 MHz ss_cold, 1.341 MHz ff_hot (missed, listed) |
+| disabled_current, clean_stop | 10 nA at ff_hot; no runts | 8.54 nA; 0 at every corner |
+| untrimmed_sigma, 20 samples | at most 3% | 1.86% (tt) |
+| trim_step, 20 samples a corner | at most 1.2% | 1.097% (ss_cold) |
+| trim_error, trim_reach_low, trim_reach_high | 1%; 1.01 MHz; 0.99 MHz | 14.1% ss_cold; 1.049 MHz ff_hot; 0.851 MHz ss_cold (missed, listed) |
+| dac_dnl, dac_monotonic, 30 samples a corner | 0.5 LSB; none | 0.198 LSB (ss_cold); monotonic in all 90 |
+| dac_unit_sigma, 30 samples | under 2% | 1.38% (tt) |
+| temperature_drift, supply_drift, after trim | 3%; 4% | 2.31%; 3.37% (ss_cold) |
+| wake rows, after trim | 5 us; 5%; 25 us; no runts or glitches | 1.97 us; 0.39% (ff_hot); 19.3 us (ss_cold); none |
+| jitter (stretch) | at most 0.5% | 0.558% ff_hot (missed, listed) |
+
 Some runs come from earlier states of this revision. The top and trim runs, and the
 jitter runs at tt and ss_cold, precede the slower HOLD release, which moves only the
 wake-up, by about 17 ns. The temperature run at ss_cold also precedes the six wake-up
