@@ -218,9 +218,13 @@ default. The bias line GATE (25 nA into about 20 pF) was left at 0.97 V against 
 plain DC solution, so the mirrors ran at a few percent of their current, the divider
 reference took 20 us to rise and DISCHARGE held the ramp for the whole run.
 
-Fix: every simulation runs that fallback for 200 us (``[spice] init`` in the sign-off
-configuration). GATE then starts at 0.858 V and the first OSC edge comes within 1 us of
-wake-up, as at the other temperatures. The temperature bench at ss_cold now gives 2.61%.
+Fix: the macro benches run that fallback for 200 us (``FALLBACK_OP`` in
+``benches/macro.py``, added to each attempt's control block). GATE then starts at 0.858 V
+and the first OSC edge comes within 1 us of wake-up, as at the other temperatures. The
+temperature bench at ss_cold now gives 2.61% (2.31% in the clean-clone CI run, after the
+later changes). The same line for every simulation, through the sign-off configuration,
+was tried first and dropped: the jitter bench at ss_cold, whose fallback runs with EN high,
+then ran past its 5-minute limit.
 
 Disabled current: gate leakage of the diode's switch
 ----------------------------------------------------
@@ -258,6 +262,6 @@ and the rising CMP then set the pulse. After a long disable the same margin was 
 0.8 ns the other way.
 
 Fix: the pull-up of VALID, which releases HOLD, is a starved 0.15/8 um PMOS into about
-12 fF, so HOLD falls 16 to 20 ns after EN at tt, ss_cold and ff_hot, after CMP has risen
+12 fF, so HOLD falls 17 to 22 ns after EN at tt, ss_cold and ff_hot, after CMP has risen
 (macro with counter, EN low from 6 to 16 us). VALID still falls at once on a disable.
 
