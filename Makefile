@@ -3,6 +3,7 @@
 PYTHON ?= python3
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/klatick.toml
+ARRAY_CONFIG := signoff/trim_array.toml
 
 .PHONY: all rtl top test unit signoff pending clean
 
@@ -19,9 +20,20 @@ build/rtl/klatick_logic_tb.vvp: rtl/clock_ready.sv rtl/klatick_logic.sv tests/kl
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v $^
 
-# Run the whole macro at the typical corner
+# Run the whole macro at the typical corner, with its progress
 top: rtl
-	signoff sim $(CONFIG) top --corner tt
+	@rm -rf build/signoff/top build/top.log
+	@echo "top: simulating the whole macro at tt, about 4 CPU-minutes"
+	@signoff sim $(CONFIG) top --corner tt --out build/signoff/top > build/top.log 2>&1 & \
+	pid=$$!; shown=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+	    sleep 5; \
+	    lines=$$(grep -a -h "^top:" build/signoff/top/spec/top/tt/run.log 2>/dev/null | wc -l); \
+	    if [ "$$lines" -gt "$$shown" ]; then \
+	        grep -a -h "^top:" build/signoff/top/spec/top/tt/run.log | tail -n +$$((shown + 1)); shown=$$lines; \
+	    fi; \
+	done; \
+	wait $$pid; status=$$?; cat build/top.log; exit $$status
 
 # Run the project's own tests
 unit: rtl
@@ -35,9 +47,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Keep the pending list in view whatever the verdict
+# Sign off the macro and the drawn array, and keep the pending list in view whatever the verdicts
 test: unit
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); macro=$$?; \
+	signoff run $(ARRAY_CONFIG); array=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "make test: macro sign-off exit $$macro, array sign-off exit $$array"; \
+	[ $$macro -eq 0 ] && [ $$array -eq 0 ]
 
 clean:
 	rm -rf build

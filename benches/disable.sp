@@ -1,19 +1,14 @@
 klatick disable at three phases of the oscillation, then the disabled current
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/klatick.sp
-
-.param vdd=1.2
+.include $ROOT/circuits/klatick.sp
+.include $ROOT/benches/bias_sink.sp
 
 * Supplies, the bench's own drivers and loads apart
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 
-* Bias sink with its source impedance
-IBIAS IBIAS 0 25n
-RBIAS IBIAS 0 1G
-CBIAS IBIAS 0 0.5p
+* Bias sink, its current sensed at the pin
+VSENSE IBIAS SINK_IN 0
+XSINK SINK_IN VDDB 0 bias_sink
 
 * Trim code 32
 VT5 TRIM5_IN 0 {vdd}
@@ -43,10 +38,10 @@ CRDY CLK_READY 0 20f
 * RELEASE1 and RELEASE2 raise EN again after the first two falls.
 VSTART START 0 pwl(0 0 0.5u 0 0.501u 1.2)
 VARM1 ARM1 0 pwl(0 0 21u 0 21.001u 1.2)
-VRELEASE1 RELEASE1 0 pwl(0 0 25u 0 25.001u 1.2)
-VARM2 ARM2 0 pwl(0 0 28u 0 28.001u 1.2)
-VRELEASE2 RELEASE2 0 pwl(0 0 32u 0 32.001u 1.2)
-VARM3 ARM3 0 pwl(0 0 35u 0 35.001u 1.2)
+VRELEASE1 RELEASE1 0 pwl(0 0 24u 0 24.001u 1.2)
+VARM2 ARM2 0 pwl(0 0 26u 0 26.001u 1.2)
+VRELEASE2 RELEASE2 0 pwl(0 0 29.5u 0 29.501u 1.2)
+VARM3 ARM3 0 pwl(0 0 31.5u 0 31.501u 1.2)
 
 * Peak of the previous ramp and the near-trip flag
 ERAMP RAMP_COPY 0 XDUT.XCORE.RAMP 0 1
@@ -84,7 +79,8 @@ XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 46u
-wrdata disable.txt v(osc) v(clkout) i(vdd) v(ibias) v(en) v(xdut.xcore.enable)
+echo "disable: starting the transient to 41 us"
+tran 1n 41u 0 20n
+wrdata disable.txt v(osc) v(clkout) i(vdd) i(vsense) v(en) v(xdut.xcore.enable)
 .endc
 .end

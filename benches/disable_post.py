@@ -10,10 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.waveform import average, crossings, high_times, read_wrdata, runts  # noqa: E402
 
-# Disabled-current window of the deck, and the bench's bias sink
-CURRENT_WINDOW = (42e-6, 46e-6)
-BIAS_AMPS = 25e-9
-BIAS_OHMS = 1e9
+# Disabled-current window of the deck
+CURRENT_WINDOW = (37e-6, 41e-6)
 
 
 def main():
@@ -42,14 +40,15 @@ def main():
         for event in bad:
             print(f"disable_post: {event.reason} at {event.time * 1e6:.4f} us", file=sys.stderr)
 
-        # Supply current while disabled, less the bias sink's current
+        # Supply current while disabled, less the current sunk at IBIAS
         start, stop = CURRENT_WINDOW
         supply = -average(time, wave["i(vdd)"], start, stop)
-        bias = BIAS_AMPS + average(time, wave["ibias"], start, stop) / BIAS_OHMS
+        bias = average(time, wave["i(vsense)"], start, stop)
     except ValueError as error:
         sys.exit(f"disable_post: {error}")
 
     print(f"idd_na = {(supply - bias) * 1e9:.5f}")
+    print(f"ibias_na = {bias * 1e9:.5f}")
     print(f"runts = {len(bad)}")
     print(f"stop_delay_max_ns = {max(stop - fall for fall, stop in zip(falls, stops)) * 1e9:.3f}")
 

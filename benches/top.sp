@@ -1,29 +1,22 @@
-klatick whole macro at code 32, then code steps
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/klatick.sp
-
-.param vdd=1.2
+klatick whole macro at code 32
+.include $ROOT/circuits/klatick.sp
+.include $ROOT/benches/bias_sink.sp
 
 * Supplies, the bench's own drivers and loads apart
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 
-* Bias sink with its source impedance
-IBIAS IBIAS 0 25n
-RBIAS IBIAS 0 1G
-CBIAS IBIAS 0 0.5p
+* Bias sink, its current sensed at the pin
+VSENSE IBIAS SINK_IN 0
+XSINK SINK_IN VDDB 0 bias_sink
 
 * Enable at 0.5 us through a kit buffer
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 
-* Trim code 32, then 31, 32, 0, 63 and 32 at the step times, each step 10 us long so that
-* code 0 at ss_cold still has four whole periods. benches/top_post.py reads these times.
-.param step1=30u step2=40u step3=50u step4=60u step5=70u
-VT5 TRIM5_IN 0 pwl(0 {vdd} {step1} {vdd} {step1+1n} 0 {step2} 0 {step2+1n} {vdd} {step3} {vdd} {step3+1n} 0 {step4} 0 {step4+1n} {vdd})
-VTL TRIML_IN 0 pwl(0 0 {step1} 0 {step1+1n} {vdd} {step2} {vdd} {step2+1n} 0 {step4} 0 {step4+1n} {vdd} {step5} {vdd} {step5+1n} 0)
+* Trim code 32
+VT5 TRIM5_IN 0 {vdd}
+VTL TRIML_IN 0 0
 XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
 XBT4 TRIM4 TRIML_IN VDDB 0 sg13g2_buf_1
 XBT3 TRIM3 TRIML_IN VDDB 0 sg13g2_buf_1
@@ -42,10 +35,38 @@ COSC OSC 0 20f
 CCLK CLKOUT 0 20f
 CRDY CLK_READY 0 20f
 
+* Run until 4.5 us after CLK_READY, three periods at the slowest corner, and report
+* progress every microsecond
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 80u
-wrdata top.txt v(osc) v(clkout) v(clk_ready) i(vdd) v(xdut.xcore.ramp) v(xdut.xcore.cmp) v(xdut.xcore.discharge)
+let ready = 0
+let done = 2
+stop when time > 2u
+echo "top: starting the transient, at most 30 us"
+tran 1n 30u 0 20n
+while done lt 30
+  if ready eq 0
+    let high = v(clk_ready) gt 0.5 * v(vdd)
+    let count = mean(high) * length(high)
+    if count gt 0
+      let ready = time[length(high) - count]
+      let ready_us = ready * 1e6
+      echo "top: CLK_READY at $&ready_us us"
+    end
+  end
+  if ready gt 0
+    if done * 1e-6 ge ready + 4.5e-6
+      break
+    end
+  end
+  echo "top: $&done us simulated"
+  delete all
+  let done = done + 1
+  let next = done * 1e-6
+  stop when time > $&next
+  resume
+end
+wrdata top.txt v(osc) v(clkout) v(clk_ready) i(vdd) v(ibias) i(vsense) v(xdut.xcore.ramp) v(xdut.xcore.cmp) v(xdut.xcore.discharge)
 .endc
 .end

@@ -12,7 +12,7 @@ from measure.waveform import (clkout_glitches, edges_before, first_period_error,
                               high_times, read_wrdata, runts)
 
 # Wake times of the deck, and the window of settled periods after each, in seconds
-WAKES = [(0.5e-6, 34e-6, 40e-6), (50e-6, 74e-6, 80e-6)]
+WAKES = [(0.5e-6, 20e-6, 26e-6), (30e-6, 50e-6, 56e-6)]
 WATCH = 25e-6
 
 

@@ -1,31 +1,11 @@
 """Trim code measurements"""
 
-from typing import Dict, Sequence
+from typing import Dict
 
 from measure.waveform import rising_edges
 
 TARGET_HZ = 1.0e6
 BOUNDING_STEPS = [(0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32)]
-
-
-def sequenced_frequencies(time, osc, vdd, codes: Sequence[int], skip: int = 1, keep_last: bool = False) -> Dict[int, float]:
-    """Frequency of each code when codes[p] runs from OSC rising edge p to edge p + 1.
-
-    Positions before skip (the wake-up) are left out. A code met twice keeps its
-    earlier period, or with keep_last its later one, which lets a run give each code
-    two periods and measure the second, after the code change has settled.
-    """
-    edges = rising_edges(time, osc, vdd)
-    if len(edges) < len(codes):
-        raise ValueError(f"{len(edges)} OSC rising edges, but {len(codes)} are needed for {len(codes) - 1} periods")
-    found = {}
-    for position in range(max(1, skip), len(codes)):
-        frequency = 1.0 / (edges[position] - edges[position - 1])
-        if keep_last:
-            found[codes[position]] = frequency
-        else:
-            found.setdefault(codes[position], frequency)
-    return found
 
 
 def best_measured(frequencies: Dict[int, float], target: float = TARGET_HZ):
@@ -42,3 +22,51 @@ def largest_step(frequencies: Dict[int, float], pairs=BOUNDING_STEPS) -> float:
     if missing:
         raise ValueError(f"codes of the steps {missing} were not measured")
     return max(100.0 * abs(frequencies[high] / frequencies[low] - 1.0) for low, high in pairs)
+
+
+def period_codes(time, osc, bits, vdd):
+    """(code, start, period) of each whole OSC period, the code read from the trim pins at mid-period.
+
+    bits holds the six trim pin waveforms, TRIM0 first.
+    """
+    if len(bits) != 6:
+        raise ValueError(f"six trim pins are needed, {len(bits)} were given")
+    edges = rising_edges(time, osc, vdd)
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} OSC rising edges, no whole period")
+    found = []
+    for start, stop in zip(edges, edges[1:]):
+        middle = 0.5 * (start + stop)
+        index = next(i for i, when in enumerate(time) if when >= middle)
+        code = sum(1 << bit for bit, values in enumerate(bits) if values[index] > 0.5 * vdd)
+        found.append((code, start, stop - start))
+    return found
+
+
+def settled_frequencies(periods) -> Dict[int, float]:
+    """Frequency of each code from its last period that follows a period at the same code.
+
+    The period in which a code change lands is disturbed, so only a second period counts.
+    """
+    found = {}
+    for (before, _, _), (code, _, period) in zip(periods, periods[1:]):
+        if code == before:
+            found[code] = 1.0 / period
+    if not found:
+        raise ValueError("no code ran for two periods")
+    return found
+
+
+def best_bracketed(frequencies: Dict[int, float], target: float = TARGET_HZ):
+    """(code, error in %) of the best code, once measured neighbours show that no other code is nearer.
+
+    The target must lie between two adjacent measured codes, or beyond code 0 or code 63.
+    """
+    code, error = best_measured(frequencies, target)
+    low = [c for c in frequencies if frequencies[c] <= target]
+    high = [c for c in frequencies if frequencies[c] >= target]
+    bracketed = any(c + 1 in frequencies and frequencies[c + 1] >= target for c in low)
+    beyond = 0 in high or 63 in low
+    if not (bracketed or beyond):
+        raise ValueError(f"no two adjacent measured codes lie either side of {target * 1e-6:g} MHz")
+    return code, error

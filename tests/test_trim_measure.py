@@ -2,7 +2,7 @@
 
 import pytest
 
-from measure.trim import best_measured, largest_step, sequenced_frequencies
+from measure.trim import best_bracketed, best_measured, largest_step, period_codes, settled_frequencies
 
 VDD = 1.2
 
@@ -32,27 +32,52 @@ def test_largest_step_in_both_directions():
         largest_step(frequencies)
 
 
-def test_sequenced_frequencies_follow_the_edges():
-    print("code 5 from edge 1 to 2, code 9 from edge 2 to 3, code 5 again from edge 3 to 4")
+def code_pins(time, codes_at):
+    """Six trim pin waveforms that hold codes_at(t) at each time point."""
+    return [[VDD if (codes_at(when) >> bit) & 1 else 0.0 for when in time] for bit in range(6)]
+
+
+def test_period_codes_read_each_period_and_its_code():
+    print("periods of 1.0, 0.5 and 0.8 us at codes 5, 9 and 40")
     edges = [0.5e-6, 1.5e-6, 2.0e-6, 2.8e-6]
     time, osc = train(edges, 3.5e-6)
-    found = sequenced_frequencies(time, osc, VDD, [32, 5, 9, 5])
-    assert found[9] == pytest.approx(2.0e6, rel=1e-3)
-    assert found[5] == pytest.approx(1.0e6, rel=1e-3)
-    assert 32 not in found
-    with pytest.raises(ValueError, match="are needed"):
-        sequenced_frequencies(time, osc, VDD, [32, 5, 9, 5, 7])
+    pins = code_pins(time, lambda when: 5 if when < 1.6e-6 else (9 if when < 2.1e-6 else 40))
+    found = period_codes(time, osc, pins, VDD)
+    assert [code for code, _, _ in found] == [5, 9, 40]
+    assert [start for _, start, _ in found] == pytest.approx([0.5e-6, 1.5e-6, 2.0e-6], rel=1e-3)
+    assert [period for _, _, period in found] == pytest.approx([1.0e-6, 0.5e-6, 0.8e-6], rel=1e-3)
 
 
-def test_sequenced_frequencies_keep_the_later_period():
-    print("codes 5, 5, 9, 9 after the wake-up period, each first period disturbed")
-    edges = [0.5e-6, 1.5e-6, 2.0e-6, 2.8e-6, 3.0e-6]
-    time, osc = train(edges, 3.5e-6)
-    codes = [32, 5, 5, 9, 9]
-    later = sequenced_frequencies(time, osc, VDD, codes, keep_last=True)
-    earlier = sequenced_frequencies(time, osc, VDD, codes)
-    assert later[5] == pytest.approx(2.0e6, rel=1e-3)
-    assert later[9] == pytest.approx(5.0e6, rel=1e-3)
-    assert earlier[5] == pytest.approx(1.0e6, rel=1e-3)
-    assert earlier[9] == pytest.approx(1.25e6, rel=1e-3)
-    assert 32 not in later
+def test_period_codes_reject_missing_pins_and_edges():
+    print("five pins, then a single edge")
+    time, osc = train([0.5e-6, 1.5e-6], 2e-6)
+    with pytest.raises(ValueError, match="six trim pins"):
+        period_codes(time, osc, code_pins(time, lambda when: 0)[:5], VDD)
+    time, osc = train([0.5e-6], 2e-6)
+    with pytest.raises(ValueError, match="no whole period"):
+        period_codes(time, osc, code_pins(time, lambda when: 0), VDD)
+
+
+def test_settled_frequencies_keep_only_second_periods():
+    print("code 5 twice, code 9 once, code 7 twice")
+    periods = [(5, 0.0, 1.1e-6), (5, 1.1e-6, 1.0e-6), (9, 2.1e-6, 0.7e-6), (7, 2.8e-6, 0.9e-6), (7, 3.7e-6, 0.8e-6)]
+    found = settled_frequencies(periods)
+    assert found == {5: pytest.approx(1.0e6), 7: pytest.approx(1.25e6)}
+    with pytest.raises(ValueError, match="two periods"):
+        settled_frequencies([(5, 0.0, 1e-6), (9, 1e-6, 1e-6)])
+
+
+def test_best_bracketed_needs_neighbours_either_side():
+    print("codes 20 and 21 either side of 1 MHz, in both orders of nearness")
+    assert best_bracketed({20: 0.996e6, 21: 1.002e6, 32: 1.08e6}) == (21, pytest.approx(0.2))
+    assert best_bracketed({21: 1.006e6, 20: 0.998e6}) == (20, pytest.approx(0.2))
+    with pytest.raises(ValueError, match="adjacent"):
+        best_bracketed({20: 0.996e6, 22: 1.002e6})
+
+
+def test_best_bracketed_accepts_the_end_codes():
+    print("every code below 1 MHz up to 63, then every code above it from 0")
+    assert best_bracketed({62: 0.97e6, 63: 0.98e6}) == (63, pytest.approx(2.0))
+    assert best_bracketed({0: 1.03e6, 1: 1.04e6}) == (0, pytest.approx(3.0))
+    with pytest.raises(ValueError, match="adjacent"):
+        best_bracketed({61: 0.97e6, 62: 0.98e6})

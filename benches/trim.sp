@@ -1,0 +1,192 @@
+klatick trim search, one mismatch sample
+.include $ROOT/circuits/klatick.sp
+.include $ROOT/benches/bias_sink.sp
+
+* Supplies, the bench's own drivers and loads apart
+VDD VDD 0 {vdd}
+VDDB VDDB 0 {vdd}
+
+* Bias sink, its current sensed at the pin
+VSENSE IBIAS SINK_IN 0
+XSINK SINK_IN VDDB 0 bias_sink
+
+* Enable at 0.3 us through a kit buffer
+VEN EN_IN 0 pwl(0 0 0.3u 0 0.301u {vdd})
+XBEN EN EN_IN VDDB 0 sg13g2_buf_1
+
+* Trim code, 0 at wake-up; the control block steps it at OSC rising edges
+VT5 TRIM5_IN 0 0
+VT4 TRIM4_IN 0 0
+VT3 TRIM3_IN 0 0
+VT2 TRIM2_IN 0 0
+VT1 TRIM1_IN 0 0
+VT0 TRIM0_IN 0 0
+XBT5 TRIM5 TRIM5_IN VDDB 0 sg13g2_buf_1
+XBT4 TRIM4 TRIM4_IN VDDB 0 sg13g2_buf_1
+XBT3 TRIM3 TRIM3_IN VDDB 0 sg13g2_buf_1
+XBT2 TRIM2 TRIM2_IN VDDB 0 sg13g2_buf_1
+XBT1 TRIM1 TRIM1_IN VDDB 0 sg13g2_buf_1
+XBT0 TRIM0 TRIM0_IN VDDB 0 sg13g2_buf_1
+
+* Macro without the counter, so only OSC runs
+XDUT VDD 0 IBIAS EN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OSC CLKOUT CLK_READY VDDL RESET_B OSC_L READY_L CLKOUT_L klatick_core
+XTIE1 READY_L VDDL 0 sg13g2_tielo
+XTIE2 CLKOUT_L VDDL 0 sg13g2_tielo
+
+* Output loads, a kit buffer input and 20 fF each
+XLOSC LOSC OSC VDDB 0 sg13g2_buf_1
+XLCLK LCLK CLKOUT VDDB 0 sg13g2_buf_1
+XLRDY LRDY CLK_READY VDDB 0 sg13g2_buf_1
+COSC OSC 0 20f
+CCLK CLKOUT 0 20f
+CRDY CLK_READY 0 20f
+
+* Step the code at OSC rising edges, while RAMP is held at 0 V, and keep each code for
+* two periods: the units that a change turns on draw their channel charge from DAC_OUT,
+* which lengthens the first period by up to 15%. The second period is measured, and
+* code 0, set at wake-up, is measured on its third. The bounding codes come first, then
+* the search steps one code at a time from the interpolated estimate until two adjacent
+* codes lie either side of 1.00 MHz.
+.control
+set wr_singlescale
+set wr_vecnames
+let bounds = vector(12)
+let bounds[1] = 1
+let bounds[2] = 2
+let bounds[3] = 3
+let bounds[4] = 4
+let bounds[5] = 7
+let bounds[6] = 8
+let bounds[7] = 15
+let bounds[8] = 16
+let bounds[9] = 31
+let bounds[10] = 32
+let bounds[11] = 63
+let freq = vector(64) * 0
+let target = 1e6
+let stop_time = 80e-6
+let code = 0
+let index = 0
+let searching = 0
+let finished = 0
+let rises = 0
+let due = 4
+let previous = 0
+stop when v(osc) > 0.9
+echo "trim: code 0 from wake-up"
+tran 1n 80u 0 20n
+while finished eq 0
+  let last = length(time) - 1
+  let now = time[last]
+  if now gt stop_time - 1e-9
+    echo "trim: the run ended before the search did"
+    break
+  end
+  if now - previous lt 1e-9
+    echo "trim: the transient stopped at $&now s without reaching the next edge"
+    break
+  end
+  let rises = rises + 1
+
+  * Read the code's second period
+  if rises eq due
+    let freq[code] = 1 / (now - previous)
+    let measured = freq[code] * 1e-6
+    echo "trim: code $&code measured at $&measured MHz"
+
+    * Take the next bounding code, or start the search from the interpolated code
+    if searching eq 0
+      let index = index + 1
+      if index lt 12
+        let next = bounds[index]
+      else
+        let searching = 1
+        let next = 63
+        if freq[0] gt target
+          let next = 0
+        end
+        let pair = 0
+        while pair lt 11
+          let low = bounds[pair]
+          let high = bounds[pair + 1]
+          if freq[low] le target
+            if freq[high] ge target
+              let next = floor(low + (target - freq[low]) / (freq[high] - freq[low]) * (high - low) + 0.5)
+            end
+          end
+          let pair = pair + 1
+        end
+        echo "trim: search starts at code $&next"
+      end
+    end
+
+    * Step towards 1.00 MHz through measured codes until a code is unmeasured or the target is bracketed
+    if searching eq 1
+      let walking = 1
+      while walking eq 1
+        if freq[next] eq 0
+          let walking = 0
+        else
+          let neighbour = next - 1
+          if freq[next] lt target
+            let neighbour = next + 1
+          end
+          if neighbour lt 0
+            let finished = 1
+            let walking = 0
+          end
+          if neighbour gt 63
+            let finished = 1
+            let walking = 0
+          end
+          if walking eq 1
+            if freq[neighbour] eq 0
+              let next = neighbour
+              let walking = 0
+            else
+              if (freq[neighbour] - target) * (freq[next] - target) le 0
+                let finished = 1
+                let walking = 0
+              else
+                let next = neighbour
+              end
+            end
+          end
+        end
+      end
+    end
+
+    * Apply the next code on the trim inputs
+    if finished eq 0
+      let code = next
+      let supply = v(vdd)[last]
+      let level = supply * (code - 2 * floor(code / 2))
+      alter VT0 dc = $&level
+      let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+      alter VT1 dc = $&level
+      let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+      alter VT2 dc = $&level
+      let level = supply * (floor(code / 8) - 2 * floor(code / 16))
+      alter VT3 dc = $&level
+      let level = supply * (floor(code / 16) - 2 * floor(code / 32))
+      alter VT4 dc = $&level
+      let level = supply * floor(code / 32)
+      alter VT5 dc = $&level
+      let due = rises + 2
+    end
+  end
+  let previous = now
+
+  * Run on to the next rising edge
+  if finished eq 0
+    delete all
+    stop when v(osc) < 0.3
+    resume
+    delete all
+    stop when v(osc) > 0.9
+    resume
+  end
+end
+wrdata trim.txt v(osc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.endc
+.end
