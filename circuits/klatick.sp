@@ -27,9 +27,7 @@ XPOWER VDD VSS EN OSC_L READY_L CLKOUT_L ENABLE CLAMP VDDL HOLD RESET_B OSC CLK_
 * estimated wire loads
 * Only the nets between blocks are estimated here; the routes run a few tens of um,
 * about 0.1 fF/um on Metal2 and Metal3.
-XWIBIAS IBIAS VSS cparasitic c=20f           $ gate line across the whole array
-XWDAC DAC_OUT VSS cparasitic c=10f           $ drain line across the whole array
-XWSOURCE SRC_BASE VSS cparasitic c=5f        $ widest source rail
+* The trim array's own wiring (IBIAS, DAC_OUT and the source rails) comes from its extracted layout.
 XWRAMP RAMP VSS cparasitic c=4f              $ capacitor to comparator, kept short
 XWVREF VREF VSS cparasitic c=3f
 XWCMP CMP VSS cparasitic c=3f

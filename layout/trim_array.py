@@ -24,7 +24,7 @@ VIA = 190
 RING = 1000
 
 SOURCE_NETS = ["VDD"] + [net for _, net, _ in GROUPS]
-DRAIN_NETS = ["VDD", "GATE", "DAC_OUT"]
+DRAIN_NETS = ["DAC_OUT", "VDD", "GATE"]
 NETS = {letter: net for letter, net, _ in GROUPS}
 
 # Row plan, from the row's base upwards
@@ -34,9 +34,12 @@ DRAIN_Y = UNIT_Y + ACTIVE + 300
 GATE_Y = UNIT_Y + ACTIVE // 2
 ROW_PITCH = DRAIN_Y + len(DRAIN_NETS) * TRACK_PITCH + 320
 
-# Vertical straps on Metal3, with their widths
-STRAPS = [("GATE", 2000), ("DIODE", 1000), ("SRC_BASE", 1000), ("SRC5", 1000), ("SRC4", 1000),
-          ("SRC3", 1000), ("SRC2", 1000), ("SRC1", 1000), ("SRC0", 1000), ("DAC_OUT", 1000)]
+# Vertical straps on Metal3 beside the units, from the outside in, with their widths.
+# They stay off the gate poly, since a source rail over it couples its switching onto GATE,
+# and a VDD strap keeps the switching rails away from DAC_OUT.
+STRAPS = [("GATE", 1000), ("DIODE", 600), ("SRC_BASE", 600), ("SRC5", 600), ("SRC4", 600),
+          ("SRC3", 600), ("SRC2", 600), ("SRC1", 600), ("SRC0", 600), ("VDD", 600), ("DAC_OUT", 1000)]
+STRAP_SPACE = 600
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -143,7 +146,7 @@ def draw_row(drawing, unit, letters, y0, span, straps):
     rails = [(net, y0 + SOURCE_NETS.index(net) * TRACK_PITCH) for net in SOURCE_NETS if net in used]
     rails += [(net, y0 + DRAIN_Y + DRAIN_NETS.index(net) * TRACK_PITCH) for net in DRAIN_NETS if net in used]
     for net, y in rails:
-        left, right = span if net == "VDD" else (-100, column_x(len(letters) - 1, len(letters)) + 500)
+        left, right = span if net == "VDD" else (straps[net] - 300, column_x(len(letters) - 1, len(letters)) + 500)
         drawing.box("Metal2", left, y, right, y + TRACK)
         if net in straps:
             drawing.via("Via2", straps[net], y + TRACK // 2)
@@ -151,7 +154,7 @@ def draw_row(drawing, unit, letters, y0, span, straps):
     # Strap the gates of the active units
     if gate_pads:
         right = column_x(len(letters) - 1, len(letters)) + 1000
-        drawing.box("Metal2", -100, y0 + GATE_Y - 300, right, y0 + GATE_Y + 300)
+        drawing.box("Metal2", straps["GATE"] - 300, y0 + GATE_Y - 300, right, y0 + GATE_Y + 300)
         for x in gate_pads:
             drawing.via("Via1", x, y0 + GATE_Y)
         drawing.via("Via2", straps["GATE"], y0 + GATE_Y)
@@ -172,29 +175,30 @@ def main():
     print("trim_array: making the pmos PCell", flush=True)
     unit = unit_cell(drawing.layout)
 
-    # Size the tie rings around the units
+    # Line up the straps to the left of the units, outside the well tie ring
+    straps = {}
+    x = -3000
+    for net, strap in reversed(STRAPS):
+        straps[net] = x - strap // 2
+        x -= strap + STRAP_SPACE
+    field = x + STRAP_SPACE
+
+    # Size the tie rings around the units and straps
     last = column_x(columns - 1, columns)
     width = last + 1600
     height = (len(rows) - 1) * ROW_PITCH + DRAIN_Y + len(DRAIN_NETS) * TRACK_PITCH
-    ntap = db.Box(-2000, -2000, width + 1000, height + 1000)
-    nwell = ntap.enlarged(500, 500)
+    ntap = db.Box(-2000, -2000, width + RING, height + RING)
+    nwell = db.Box(field - 1000, ntap.bottom - 500, ntap.right + 500, ntap.top + 500)
     ptap = nwell.enlarged(2000, 2000)
 
-    # Spread the straps over the width
-    space = (width - sum(strap for _, strap in STRAPS)) // len(STRAPS)
-    x = space // 2
-    straps = {}
-    for net, strap in STRAPS:
-        straps[net] = snap(x + strap / 2)
-        x += strap + space
-
     # Draw the rows
-    span = (ntap.left + 300, ntap.right - 300)
+    span = (straps["VDD"] - 300, ntap.right - 300)
     for index, letters in enumerate(rows):
-        draw_row(drawing, unit, letters, index * ROW_PITCH, span, straps)
+        core = 0 < index < len(rows) - 1
+        draw_row(drawing, unit, letters, index * ROW_PITCH, span, straps if core else {})
         print(f"trim_array: row {index} {''.join(letters)}", flush=True)
 
-    # Run the straps over the core rows and label them
+    # Run the straps up the core rows and label them
     bottom, top = ROW_PITCH, (len(rows) - 1) * ROW_PITCH
     for net, strap in STRAPS:
         left, right = straps[net] - strap // 2, straps[net] + strap // 2
@@ -219,7 +223,8 @@ def main():
 
     # Drop the VDD tracks onto the well ties
     for index in range(len(rows)):
-        for y in (index * ROW_PITCH, index * ROW_PITCH + DRAIN_Y):
+        for y in (index * ROW_PITCH + SOURCE_NETS.index("VDD") * TRACK_PITCH,
+                  index * ROW_PITCH + DRAIN_Y + DRAIN_NETS.index("VDD") * TRACK_PITCH):
             for x in (ntap.left + 500, middle + 1700, ntap.right - 500):
                 drawing.via("Via1", x, y + TRACK // 2)
     drawing.box("Metal1.pin", ntap.left, ntap.bottom, ntap.left + RING, ntap.bottom + RING)
