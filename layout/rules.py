@@ -115,12 +115,16 @@ def wide_spacing(layout, top, rule, probe=PROBE):
     if wide.is_empty():
         return None, 0
 
+    # Keep the spaces that have a wide line on one side at least. A separation check against the
+    # wide lines alone would miss two wide lines side by side, whose edges coincide with both inputs.
     run = round(rule.run / dbu) + 1
     reach = round((rule.space + probe) / dbu)
-    pairs = metal.separation_check(wide, reach, False, db.Region.Euclidian, None, run)
-    if pairs.is_empty():
+    edges = wide.edges()
+    pairs = [pair for pair in metal.space_check(reach, False, db.Region.Euclidian, None, run).each()
+             if not (db.Edges([pair.first]) & edges).is_empty() or not (db.Edges([pair.second]) & edges).is_empty()]
+    if not pairs:
         return None, 0
-    spaces = [pair.distance() * dbu for pair in pairs.each()]
+    spaces = [pair.distance() * dbu for pair in pairs]
     under = sum(1 for space in spaces if space < rule.space - 1e-9)
     return min(spaces), under
 

@@ -189,6 +189,33 @@ def test_wide_space_picks_the_closest(tmp_path, order):
     assert run(path).returncode == 1
 
 
+@pytest.mark.parametrize("space, under", [(0.6, 0), (0.22, 1)])
+def test_wide_space_between_two_wide_lines(tmp_path, space, under):
+    # Two straps wider than the rule's width, as the array's Metal3 straps are
+    number = METAL["Metal3"]
+    shapes = [(number, 0, 0, 1.0, 30), (number, 1.0 + space, 0, 1.6 + space, 30)]
+    path = draw(tmp_path / "straps.gds", shapes)
+    found, count = wide_space(path, "M3.e")
+    assert found == pytest.approx(space, abs=0.001)
+    assert count == under
+    assert run(path).returncode == (1 if under else 0)
+
+
+# The drawn array
+
+def test_drawn_array_passes(tmp_path):
+    path = tmp_path / "trim_array.gds"
+    print("drawing the trim array")
+    drawn = subprocess.run([sys.executable, str(ROOT / "layout/trim_array.py"), "-o", str(path)],
+                           capture_output=True, text=True, timeout=300)
+    print(drawn.stdout, drawn.stderr)
+    assert drawn.returncode == 0
+    result = run(path)
+    assert result.returncode == 0
+    assert "LU.b no N+ area outside a well" in result.stdout
+    assert "M3.e Metal3 space_um = 0.600" in result.stdout
+
+
 # Bad inputs
 
 def test_missing_layout_fails(tmp_path):
