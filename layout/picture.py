@@ -11,7 +11,7 @@ import klayout.lay as lay
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # Layers worth seeing at this scale
-SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (8, 2), (30, 2)}
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (8, 2), (30, 2)}
 
 
 def main():
