@@ -233,9 +233,9 @@ def main():
     # Write the layout
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(args.output)
-    area = ptap.width() * ptap.height() / 1e6
-    print(f"trim_array: wrote {args.output}, {ptap.width() / 1000:.2f} x {ptap.height() / 1000:.2f} um, "
-          f"{area:.0f} um2", flush=True)
+    box = drawing.top.dbbox()
+    print(f"trim_array: wrote {args.output}, {box.width():.2f} x {box.height():.2f} um, "
+          f"{box.width() * box.height():.0f} um2", flush=True)
 
 
 if __name__ == "__main__":
