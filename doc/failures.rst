@@ -265,3 +265,24 @@ Fix: the pull-up of VALID, which releases HOLD, is a starved 0.15/8 um PMOS into
 12 fF, so HOLD falls 17 to 22 ns after EN at tt, ss_cold and ff_hot, after CMP has risen
 (macro with counter, EN low from 6 to 16 us). VALID still falls at once on a disable.
 
+
+Wide-metal check blind between two wide straps
+----------------------------------------------
+
+On the drawn trim array, ``layout/rules.py`` reported no Metal3 within 1.24 um of a wide
+line, although the Metal3 straps (0.6 and 1.0 um wide) run side by side 0.6 um apart.
+The script measured the space from every metal edge to the wide lines with a two-layer
+separation check, which passes over edges that lie on both inputs, so a neighbour that
+was itself wide was never measured. A 0.2 um gap between two straps would have passed.
+
+Fix: the script runs one space check on the whole layer and keeps the spaces that have a
+wide line on either side. The straps now read 0.600 um against 0.24 um, and a test with
+two wide lines at 0.6 and 0.22 um covers the case.
+
+Layout fault that no longer applied
+-----------------------------------
+
+The planted wrong-source-rail fault carried the drain track order from before the straps
+were moved beside the units, so ``patch`` refused its hunk and the faults check could not
+plant it. Fix: the patch was made again from the present script. LVS now catches it,
+with 7 device classes in the layout against 8 in the schematic and no unit on SRC0.
