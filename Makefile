@@ -1,13 +1,14 @@
 # klatick build, tests and sign-off
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/klatick.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all rtl top test unit signoff pending clean
+.PHONY: all rtl layout top test unit signoff pending clean
 
-all: rtl
+all: rtl layout
 
 # Compile the counter for co-simulation and the logic self-check
 rtl: build/rtl/clock_ready.vvp build/rtl/klatick_logic_tb.vvp
@@ -20,8 +21,15 @@ build/rtl/klatick_logic_tb.vvp: rtl/clock_ready.sv rtl/klatick_logic.sv tests/kl
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v $^
 
+# Draw the trim array and measure the project's own layout rules on it
+layout: build/gds/trim_array.gds
+
+build/gds/trim_array.gds: layout/trim_array.py scripts/gen_trim_array.py
+	$(LAYOUT_PYTHON) layout/trim_array.py -o $@
+	$(LAYOUT_PYTHON) layout/rules.py $@
+
 # Run the whole macro at the typical corner, with its progress
-top: rtl
+top: rtl layout
 	@rm -rf build/signoff/top build/top.log
 	@echo "top: simulating the whole macro at tt, about 4 CPU-minutes"
 	@signoff sim $(CONFIG) top --corner tt --out build/signoff/top > build/top.log 2>&1 & \
@@ -36,11 +44,11 @@ top: rtl
 	wait $$pid; status=$$?; cat build/top.log; exit $$status
 
 # Run the project's own tests
-unit: rtl
+unit: rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # Run every sign-off check and show what stays open
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 pending:
