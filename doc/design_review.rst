@@ -5,6 +5,7 @@ The table keeps the faults found in the plan before the first cut was built. Eac
 gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. R1 to R10 come from the first review of the plan; C1 to C4 come from
 a second reading of the plan and the specification, in which nothing was simulated.
+R11 to R16 come from the review of the first cut's results and of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,49 @@ a second reading of the plan and the specification, in which nothing was simulat
      - Held: lsb_na is the single LSB unit's current, I(1) minus I(0); the average step
        remains the DNL divisor.
      - dac bench.
+   * - R11
+     - Unlike devices in the ratioed pairs (Vittoz stages, comparator pair) shift V_trip
+       at the corners beyond the diode's own shift, +79 and -70 mV in all, so code 32
+       leaves the trim range at ss_cold and ff_hot.
+     - Blocks frequency_corners and the trim rows
+     - Each ratioed pair is built from one unit finger repeated in series and parallel,
+       each device 10 um2 or more, and the diode is chosen for the smallest shift at
+       the V_trip that the frequency needs.
+     - Comparator block bench at tt, ss_cold and ff_hot, 0, 27 and 70 C; top f_mhz and
+       the trim rows at every corner.
+   * - R12
+     - At about 10 s of CPU a simulated period, CI takes about 380 core-minutes, beyond
+       a 2-core machine's 120 minutes.
+     - Blocks landing
+     - The solver settings are measured against a tight run on the whole macro (periods
+       within 0.05%), and each bench is cut to the periods that prove its rows. .ci/run
+       prints its own CPU total.
+     - .ci/run's CPU line; the README's tables of rate and of core-minutes by bench.
+   * - R13
+     - A trim step derived from DC currents misses a code-dependent capacitance on RAMP
+       and can pass a failing step.
+     - Blocks trim_step
+     - The trim bench keeps transient periods for the bounding steps 0-1, 1-2, 3-4, 7-8,
+       15-16 and 31-32, each code on its second period.
+     - trim bench, step_max_pct at every corner with its samples.
+   * - R14
+     - DAC codes solved from the previous code's solution land on false operating points
+       about once in a hundred samples.
+     - Blocks the DAC rows
+     - Every code's GATE is checked against a fresh solution and the code is solved
+       afresh where it strays by more than 1 mV.
+     - dac bench in both configurations, with its count of fresh solves.
+   * - R15
+     - An ideal 25 nA source beside 1 GOhm hides the bias generator's finite output
+       resistance and compliance at 1.08 V.
+     - Margin
+     - Every macro bench sinks IBIAS through a cascoded kit NMOS mirror from an ideal
+       25 nA reference, with 0.5 pF on the pin.
+     - top bench, ibias_pin_v and ibias_sunk_na at every corner.
+   * - R16
+     - Benches that rewrite decks and retry stalled runs hide solver faults and double
+       their cost.
+     - Cost; hides faults
+     - Benches are plain decks run once by signoff, and a command bench only where a
+       trim search is needed. A stall is mended at its node or option.
+     - The CI log, in which no run is retried; failures notes for each stall.

@@ -286,3 +286,51 @@ The planted wrong-source-rail fault carried the drain track order from before th
 were moved beside the units, so ``patch`` refused its hunk and the faults check could not
 plant it. Fix: the patch was made again from the present script. LVS now catches it,
 with 7 device classes in the layout against 8 in the schematic and no unit on SRC0.
+
+IBIAS sink from a plain mirror
+------------------------------
+
+The benches first sank IBIAS with an ideal 25 nA source beside 1 GOhm. A real bias
+generator is a transistor, so the benches now sink it through a kit NMOS mirror fed from
+an ideal 25 nA reference. A plain 10/10 um mirror sank 31 to 38 nA with the pin between
+0.4 and 1.0 V at tt: these long devices run at a VGS near 80 mV and their drain
+conductance is high, so the copy followed the pin.
+
+Fix: the sink in ``benches/bias_sink.sp`` is cascoded, four 10/10 um devices, with 0.5 pF on
+the pin. It holds 25.0 to 25.6 nA from 0.2 to 1.3 V at tt, ss and ff (DC sweep of the sink
+alone). The top bench at tt then put the pin at 0.877 V and sank 25.49 nA.
+
+Trim deck stalled at IBIAS when a code changed
+----------------------------------------------
+
+The first run of the plain trim deck at tt stopped with "timestep too small" at node IBIAS,
+at the change from code 3 to code 4. The deck has no XSPICE devices (the codes come from DC
+sources altered at OSC edges), so it ran with ngspice's default trtol of 7, where the decks
+with the co-simulated counter had used 1.
+
+Fix: trtol=1 in the configuration's options for every bench. The trim deck at tt with two
+mismatch samples then ran its 12 bounding codes and search to the end
+(``signoff sim signoff/klatick.toml trim --corner tt --samples 2``).
+
+Comparisons in control blocks wrote files
+-----------------------------------------
+
+A first version of the trim search compared with ``>`` and ``<`` inside ``let``. In a nutmeg
+command these are output redirections, so the lines wrote files named after the right-hand
+side and the comparisons were never made.
+
+Fix: every comparison in the control blocks uses ngspice's textual operators (``gt``,
+``lt``, ``ge``, ``le``, ``eq``).
+
+Retried runs hid solver stalls
+------------------------------
+
+The top, disable and wake benches ran through a wrapper that stripped their model lines,
+added a 200 us fallback operating point and retried a stalled run with up to six solver and
+step settings. A stall from the circuit was retried until it passed, and each retry doubled
+the run's CPU time.
+
+Fix: the top, disable, wake and trim benches are plain decks that signoff runs once, and
+the drift benches run one ngspice process with no retry. The 200 us fallback operating
+point described above is gone with the wrapper, so a failed operating point now shows as a
+failed run and not as a slow start.
