@@ -293,12 +293,15 @@ IBIAS sink from a plain mirror
 The benches first sank IBIAS with an ideal 25 nA source beside 1 GOhm. A real bias
 generator is a transistor, so the benches now sink it through a kit NMOS mirror fed from
 an ideal 25 nA reference. A plain 10/10 um mirror sank 31 to 38 nA with the pin between
-0.4 and 1.0 V at tt: these long devices run at a VGS near 80 mV and their drain
-conductance is high, so the copy followed the pin.
+0.4 and 1.0 V at tt: these wide devices run at a VGS near 80 mV, below saturation, so the
+copy followed the pin. Cascoding the same 10/10 um devices held 25.0 to 25.6 nA at 27 C, but
+at ff and 70 C their VGS fell to 28 mV, the mirror left saturation again and the sink took
+30 to 34 nA, which fed the macro's diode a third more bias in the first disable run at
+ff_hot.
 
-Fix: the sink in ``benches/bias_sink.sp`` is cascoded, four 10/10 um devices, with 0.5 pF on
-the pin. It holds 25.0 to 25.6 nA from 0.2 to 1.3 V at tt, ss and ff (DC sweep of the sink
-alone). The top bench at tt then put the pin at 0.877 V and sank 25.49 nA.
+Fix: the sink in ``benches/bias_sink.sp`` is a cascode of four 1/40 um devices, whose VGS
+stays near 0.2 V or more, with 0.5 pF on the pin. It holds 24.9 to 25.05 nA from 0.3 to
+1.3 V at tt, ss and ff, 0 to 70 C (DC sweeps of the sink alone).
 
 Trim deck stalled at IBIAS when a code changed
 ----------------------------------------------
