@@ -163,7 +163,7 @@ def main():
         # Trim and sweep in one ngspice process, so every run sees the same netlist
         folder = Path(settings["dir"])
         body = bench_lines(reference[0]) + control(reference, conditions)
-        run(folder, f"drift_{sweep}", deck(settings, f"klatick {sweep} drift", body, with_counter=False))
+        run(folder, f"drift_{sweep}", deck(settings, f"klatick {sweep} drift", body, with_counter=False), progress="drift:")
 
         # Best code at the reference, then the same code at each condition
         print("drift: reading the runs", file=sys.stderr)

@@ -49,17 +49,27 @@ def deck(settings, title, body, with_counter=True):
     return "\n".join(text) + "\n.end\n"
 
 
-def run(folder, name, text):
-    """Run one deck in the folder and return its log; a failed run raises RunError."""
+def run(folder, name, text, progress=None):
+    """Run one deck in the folder and return its log; a failed run raises RunError.
+
+    Lines of ngspice's output that begin with the progress prefix are shown as they come.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     print(f"{name}: running ngspice", file=sys.stderr)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    lines = []
+    with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if progress and line.startswith(progress):
+                print(line.rstrip(), file=sys.stderr, flush=True)
+    log = "".join(lines)
     (Path(folder) / f"{name}.log").write_text(log)
+
     # Describe a failure in words of its own, since sign-off reads this output for ngspice's error lines
     bad = FAILURES.search(log)
-    if done.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         reason = "the solver stalled" if bad and "Timestep" in bad.group(0) else "ngspice reported a failure"
-        raise RunError(f"{name}: {reason} (exit {done.returncode}); see {path.with_suffix('.log')}")
+        raise RunError(f"{name}: {reason} (exit {process.returncode}); see {path.with_suffix('.log')}")
     return log
