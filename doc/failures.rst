@@ -337,3 +337,19 @@ Fix: the top, disable, wake and trim benches are plain decks that signoff runs o
 the drift benches run one ngspice process with no retry. The 200 us fallback operating
 point described above is gone with the wrapper, so a failed operating point now shows as a
 failed run and not as a slow start.
+
+Carry steps too large on the extracted array
+--------------------------------------------
+
+With the array extracted, the trim bench at tt (no mismatch) gave steps of 1.24% (3 to 4),
+1.34% (7 to 8), 1.31% (15 to 16) and 1.22% (31 to 32), against 0.89 to 1.01% for the
+steps without a carry. The GATE strap on Metal2 crossed every source strap, and the source
+tracks lay next to the gate poly, so SRC0 to SRC5 coupled 0.7 to 2.2 fF each onto GATE.
+A carry drops several rails at once, GATE falls by about 0.1 mV, and with its 50 pF it
+recovers over tens of microseconds, so the measured second period still ran about 0.3%
+fast.
+
+Fix: GATE has its own strap on the far side of the array, and the VDD track lies between
+the source tracks and the units. The code-switched rails now couple 0.05 to 0.87 fF onto
+GATE, and the same run gives 1.012% (3 to 4) and 0.971% (7 to 8), against 1.03 to 1.04%
+for 0 to 1 and 1 to 2 (``signoff sim signoff/klatick.toml trim --corner tt --samples 0``).

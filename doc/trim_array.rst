@@ -13,10 +13,12 @@ The script places devices and straight wires only.
 
 Each unit's channel runs up its row. The source drops on Metal1 to its group's own Metal2
 track below the row, and the drain rises to the DAC_OUT track above it, or to GATE for the
-diode units. The gates are contacted on a poly tab beside each channel and joined by a
-Metal2 strap across the middle of the row. Every dummy has its gate, source and drain on
-VDD. Vertical Metal3 straps beside the units join the rows. They keep off the gate poly,
-and a VDD strap lies between the switched source rails and DAC_OUT. A well tie ring, a
+diode units. The VDD track lies between the switched source tracks and the units. The gates
+are contacted on a poly tab beside each channel and joined by a Metal2 strap across the
+middle of the row. Every dummy has its gate, source and drain on VDD. Vertical Metal3
+straps beside the units join the rows. They keep off the gate poly, and a VDD strap lies
+between the switched source rails and DAC_OUT. GATE has its own strap on the far side,
+over the well tie, so that its Metal2 lines cross no switching strap. A well tie ring, a
 well tie down the middle of the array and a substrate tie ring surround the units.
 
 Ports
@@ -82,25 +84,27 @@ Check                           Result
 ==============================  ================================================
 DRC (kit's KLayout deck)        0 errors
 LVS (Magic and netgen)          match, 300 devices and 11 ports
-Area                            28,383 um2 (94.9 x 299.1 um with the tie rings)
+Area                            27,904 um2 (93.3 x 299.1 um with the tie rings)
 LU.b                            met, no N+ area outside a well
 Wide-metal spacing              met, closest 0.51 um on Metal1 (0.22) and
                                 0.60 um between the Metal3 straps (0.24)
 ==============================  ================================================
 
 Wiring capacitance of the extracted array (Magic, capacitance only, every coupling
-capacitor counted on both of its nets, 1636 fF in all):
+capacitor counted on both of its nets, 1623 fF in all):
 
 =========  ========  ===================================================
 Net        Total     Largest part
 =========  ========  ===================================================
-GATE       1036 fF   988 fF to VDD
-DAC_OUT    100 fF    83 fF to VDD
-SRC_BASE   162 fF    69 fF to SRC5, 39 fF to DIODE, 37 fF to VDD
-SRC5       154 fF    69 fF to SRC_BASE, 65 fF to SRC4
-SRC0       39 fF     18 fF to VDD, 13 fF to SRC1
+GATE       1015 fF   980 fF to VDD
+DAC_OUT    99 fF     83 fF to VDD
+SRC_BASE   165 fF    70 fF to SRC5, 40 fF to DIODE, 37 fF to VDD
+SRC5       156 fF    70 fF to SRC_BASE, 65 fF to SRC4
+SRC0       48 fF     28 fF to VDD, 13 fF to SRC1
 =========  ========  ===================================================
 
-The adjacent source tracks couple each other by 13 to 69 fF, so a code change that
-switches one group's rail disturbs its neighbours for a moment. The coupling from every
-source rail to GATE stays under 3.2 fF.
+The adjacent source tracks couple each other by 13 to 70 fF, so a code change that
+switches one group's rail disturbs its neighbours for a moment. GATE must see almost none
+of it: its 50 pF of gate recovers from a kick over tens of microseconds, and 0.1 mV on GATE
+moves the DAC current by about 0.3%. The rails that switch with the code (SRC0 to SRC5)
+couple 0.05 to 0.87 fF onto GATE, and SRC_BASE, which switches only at wake-up, 4.9 fF.

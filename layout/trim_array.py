@@ -23,7 +23,8 @@ TRACK_PITCH = 600
 VIA = 190
 RING = 1000
 
-SOURCE_NETS = ["VDD"] + [net for _, net, _ in GROUPS]
+# The VDD track lies next to the units, between the switching source tracks and the gate poly
+SOURCE_NETS = [net for _, net, _ in GROUPS] + ["VDD"]
 DRAIN_NETS = ["DAC_OUT", "VDD", "GATE"]
 NETS = {letter: net for letter, net, _ in GROUPS}
 
@@ -37,9 +38,14 @@ ROW_PITCH = DRAIN_Y + len(DRAIN_NETS) * TRACK_PITCH + 320
 # Vertical straps on Metal3 beside the units, from the outside in, with their widths.
 # They stay off the gate poly, since a source rail over it couples its switching onto GATE,
 # and a VDD strap keeps the switching rails away from DAC_OUT.
-STRAPS = [("GATE", 1000), ("DIODE", 600), ("SRC_BASE", 600), ("SRC5", 600), ("SRC4", 600),
+STRAPS = [("DIODE", 600), ("SRC_BASE", 600), ("SRC5", 600), ("SRC4", 600),
           ("SRC3", 600), ("SRC2", 600), ("SRC1", 600), ("SRC0", 600), ("VDD", 600), ("DAC_OUT", 1000)]
 STRAP_SPACE = 600
+
+# GATE has its own strap on the far side, over the well tie, so that its Metal2 lines cross
+# no switching strap. Crossing them coupled 1 to 3 fF from each source rail onto GATE, whose
+# recovery takes tens of microseconds, and a code change then moved the DAC current by 0.3%.
+GATE_STRAP = 1000
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -146,15 +152,19 @@ def draw_row(drawing, unit, letters, y0, span, straps):
     rails = [(net, y0 + SOURCE_NETS.index(net) * TRACK_PITCH) for net in SOURCE_NETS if net in used]
     rails += [(net, y0 + DRAIN_Y + DRAIN_NETS.index(net) * TRACK_PITCH) for net in DRAIN_NETS if net in used]
     for net, y in rails:
-        left, right = span if net == "VDD" else (straps[net] - 300, column_x(len(letters) - 1, len(letters)) + 500)
+        if net == "VDD":
+            left, right = span
+        elif net == "GATE" and net in straps:
+            left, right = column_x(0, len(letters)) + 170, straps[net] + 300
+        else:
+            left, right = straps[net] - 300, column_x(len(letters) - 1, len(letters)) + 500
         drawing.box("Metal2", left, y, right, y + TRACK)
         if net in straps:
             drawing.via("Via2", straps[net], y + TRACK // 2)
 
     # Strap the gates of the active units
     if gate_pads:
-        right = column_x(len(letters) - 1, len(letters)) + 1000
-        drawing.box("Metal2", straps["GATE"] - 300, y0 + GATE_Y - 300, right, y0 + GATE_Y + 300)
+        drawing.box("Metal2", column_x(0, len(letters)) + 690, y0 + GATE_Y - 300, straps["GATE"] + 300, y0 + GATE_Y + 300)
         for x in gate_pads:
             drawing.via("Via1", x, y0 + GATE_Y)
         drawing.via("Via2", straps["GATE"], y0 + GATE_Y)
@@ -188,6 +198,7 @@ def main():
     width = last + 1600
     height = (len(rows) - 1) * ROW_PITCH + DRAIN_Y + len(DRAIN_NETS) * TRACK_PITCH
     ntap = db.Box(-2000, -2000, width + RING, height + RING)
+    straps["GATE"] = ntap.right - RING // 2
     nwell = db.Box(field - 1000, ntap.bottom - 500, ntap.right + 500, ntap.top + 500)
     ptap = nwell.enlarged(2000, 2000)
 
@@ -200,7 +211,7 @@ def main():
 
     # Run the straps up the core rows and label them
     bottom, top = ROW_PITCH, (len(rows) - 1) * ROW_PITCH
-    for net, strap in STRAPS:
+    for net, strap in STRAPS + [("GATE", GATE_STRAP)]:
         left, right = straps[net] - strap // 2, straps[net] + strap // 2
         drawing.box("Metal3", left, bottom, right, top)
         drawing.box("Metal3.pin", left, top - 2000, right, top)
