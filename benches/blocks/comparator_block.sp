@@ -1,11 +1,8 @@
 Comparator and divider reference in a ramp loop
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../circuits/divider_reference.sp
-.include ../../circuits/comparator.sp
-.include ../../circuits/ramp.sp
-.include ../../circuits/pulse_generator.sp
+.include $ROOT/circuits/divider_reference.sp
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/ramp.sp
+.include $ROOT/circuits/pulse_generator.sp
 
 .param vdd=1.2
 
@@ -34,17 +31,41 @@ XPULSE VDD 0 CMP HOLD DISCHARGE OSC_L pulse_generator
 XLOAD1 LOAD1 OSC_L VDD 0 sg13g2_buf_1
 XLOAD2 LOAD2 OSC_L VDD 0 sg13g2_buf_1
 
+* Wire loads of the macro
+XWDAC DAC_OUT 0 cparasitic c=10f
+XWRAMP RAMP 0 cparasitic c=4f
+XWVREF VREF 0 cparasitic c=3f
+XWCMP CMP 0 cparasitic c=3f
+XWDISCHARGE DISCHARGE 0 cparasitic c=2f
+XWOSC OSC_L 0 cparasitic c=5f
+
 .option method=gear reltol=1e-4 klu rshunt=1e12
+.save v(ramp) v(osc_l) v(cmp) v(vdd) v(vref) v(xcomparator.vg) v(xreference.base) vdd#branch @n.xreference.xmx.nsg13_lv_nmos[ids]
 .control
-tran 1n 8u
-meas tran t3 when v(osc_l)=0.6 rise=3
-meas tran t6 when v(osc_l)=0.6 rise=6
+tran 1n 12u
+
+* periods three to six
+let half = v(vdd)[0] / 2
+meas tran t3 when v(osc_l)=$&half rise=3
+meas tran t6 when v(osc_l)=$&half rise=6
 meas tran vtrip max v(ramp) from=t3 to=t6
 meas tran vref avg v(vref) from=t3 to=t6
-meas tran width trig v(osc_l) val=0.6 rise=5 targ v(osc_l) val=0.6 fall=5
+meas tran vg avg v(xcomparator.vg) from=t3 to=t6
+meas tran vdiode avg v(xreference.base) from=t3 to=t6
+meas tran idiode avg @n.xreference.xmx.nsg13_lv_nmos[ids] from=t3 to=t6
+meas tran width trig v(osc_l) val=$&half rise=5 targ v(osc_l) val=$&half fall=5
 meas tran idd avg i(vdd) from=t3 to=t6
+
+* loop delay from the decision to the restart of the ramp, in the fourth period
+meas tran decision when v(cmp)=$&half rise=1 td=$&t3
+meas tran vg_trip find v(xcomparator.vg) at=$&decision
+meas tran ramp_trip find v(ramp) at=$&decision
+meas tran restart when v(ramp)=0.01 rise=1 td=$&decision
 let period_us = (t6 - t3) / 3 * 1e6
-let delay_ns = ((t6 - t3) / 3 - 0.3p * vtrip / 127n) * 1e9
-print period_us vtrip vref width idd
+let delay_ns = (restart - decision) * 1e9
+let idd_na = -idd * 1e9
+let idiode_na = idiode * 1e9
+let width_ns = width * 1e9
+print period_us vtrip ramp_trip vref vg vg_trip vdiode idiode_na delay_ns width_ns idd_na
 .endc
 .end

@@ -1,0 +1,38 @@
+"""Trip voltage of the comparator block bench"""
+
+import re
+from typing import Dict, Iterable, Tuple
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class TripDataError(Exception):
+    pass
+
+
+def printed_values(text: str, names: Iterable[str]) -> Dict[str, float]:
+    """Values that ngspice printed as 'name = value', one a line; every name must be there."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)}\s+=\s+({NUMBER})\s*$", text, re.M)
+        if not matches:
+            raise TripDataError(f"{name} not printed")
+        found[name] = float(matches[-1])
+    return found
+
+
+def corner_shifts(trip: Dict[Tuple[str, float], float], diode: Dict[Tuple[str, float], float],
+                  reference: str = "tt") -> Dict[Tuple[str, float], Tuple[float, float, float]]:
+    """Shift of V_trip from the reference corner at the same temperature, split in two.
+
+    Returns (total, diode part, rest) for every corner and temperature in trip. The diode
+    part is the shift of the diode's own VGS, the rest is what every other device adds.
+    """
+    shifts = {}
+    for (corner, temp), value in trip.items():
+        if (reference, temp) not in trip or (reference, temp) not in diode or (corner, temp) not in diode:
+            raise TripDataError(f"no {reference} or diode value for {corner} at {temp:g} C")
+        total = value - trip[(reference, temp)]
+        part = diode[(corner, temp)] - diode[(reference, temp)]
+        shifts[(corner, temp)] = (total, part, total - part)
+    return shifts
