@@ -7,15 +7,18 @@ XMENP ENABLE_B ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.05
 XMENN ENABLE_B ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u          $ 60 nA idle, about 1 mV of drop
 
-* reference device, source on VREF
-* Fingers keep the DAC unit's 0.6 um width, so mirror ratios hold at every corner.
-XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=1.8u l=2u ng=3 ad=0.612p as=0.612p pd=5.64u ps=5.64u              $ 54 nA, VG recovers from the discharge kick in 0.3 us
-XMREF VG VG VREF VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                      $ matched to XMIN, 2 um2
+* reference current
+* Fingers of 0.6/4 um carry 9.7 nA at every corner, so the ratio of this current to the
+* DAC's, and with it the pair's offset, holds at ss and ff.
+XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=6u l=4u ng=10 ad=2.04p as=2.04p pd=18.8u ps=18.8u               $ 97 nA
 
-* input device, source on RAMP
-* The DAC current reaches RAMP through this device until it saturates near
-* VREF plus the pair's offset, then X rises.
-XMIN X VG RAMP VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                         $ 1 um2; a larger gate kicks VG harder at each discharge
+* matched pair
+* One 2.5/2 um unit on RAMP against two on VREF, so both thresholds cancel at every corner.
+* The input unit passes the DAC current to RAMP until it saturates. Its channel charge adds
+* to the ramp capacitance, so it is kept to a single unit.
+XMREFA VG VG VREF VSS sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMREFB VG VG VREF VSS sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XMIN X VG RAMP VSS sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * cascode holding DAC_OUT near 0.55 V
 XMCAS X CASCODE DAC_OUT VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             $ short, so X stays a small node

@@ -10,20 +10,26 @@ XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4
 * stage currents from GATE
 * Fingers keep the DAC unit's 0.6 um width, so the narrow-width shift of every
 * corner tracks the unit; a 0.6/4 finger carries 9.7 nA at every corner.
-XMPA1 TOP1 GATE SUPPLY VDD sg13_lv_pmos w=1.2u l=4u ng=2 ad=0.408p as=0.408p pd=3.76u ps=3.76u           $ 19 nA
-XMPA2 TOP2 GATE SUPPLY VDD sg13_lv_pmos w=1.2u l=4u ng=2 ad=0.408p as=0.408p pd=3.76u ps=3.76u           $ 19 nA
-
-* first PTAT stage
-* The tap also sinks the second stage and the comparator's reference current.
-XMA1 TOP1 TOP1 TAP1 VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  $ weak inversion, 1 um2 for 4 mV of sigma
-XMB1 TAP1 TOP1 VSS VSS sg13_lv_nmos w=0.2u l=10.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u            $ S ratio 52 to XMA1; L trims the PTAT slope
-
-* second PTAT stage, stacked on the first
-XMA2 TOP2 TOP2 TAP2 VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMB2 TAP2 TOP2 TAP1 VSS sg13_lv_nmos w=0.2u l=10.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XMPA1 TOP1 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPA2 TOP2 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPA3 TOP3 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * falling term, one unmatched VGS
-* A wide device at 54 nA sits in weak inversion and falls about 1 mV/K. Its width
-* sets the flat value of the trip voltage, the PTAT stages set the balance.
-XMX VREF VREF TAP2 VSS sg13_lv_nmos w=80u l=0.3u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u           $ four 20 um fingers; one very wide finger breaks the model's W scaling
+* The diode sits at the bottom with its source on VSS, so no body effect adds its own
+* corner shift. It carries the three stages and the comparator's reference current.
+* Wide and long for a small threshold shift at ss and ff; its VGS extrapolated to 0 K
+* sets the flat value of the trip voltage.
+XMX BASE BASE VSS VSS sg13_lv_nmos w=80u l=20u ng=8 ad=13.6p as=17p pd=82.72u ps=103.4u
+
+* PTAT stages
+* Every device is the same 1/10 um unit, so both thresholds of a stage move together at
+* every corner. A long unit keeps the diode-connected device saturated at ff and 70 C,
+* where its VGS falls to about 0.1 V. Each stage's ratio is its lower device's current
+* over its own, set by PMOS fingers of one size.
+XMA1 TOP1 TOP1 TAP1 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB1 TAP1 TOP1 BASE VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMA2 TOP2 TOP2 TAP2 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB2 TAP2 TOP2 TAP1 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMA3 TOP3 TOP3 VREF VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB3 VREF TOP3 TAP2 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends divider_reference
