@@ -12,7 +12,9 @@ XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4
 * corner tracks the unit; a 0.6/4 finger carries 9.7 nA at every corner.
 XMPA1 TOP1 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMPA2 TOP2 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMPA3 TOP3 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPA3 TOP3 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u          $ three fingers take 9 mV off V_trip
+XMPA3B TOP3 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMPA3C TOP3 GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * falling term, one unmatched VGS
 * The diode sits at the bottom with its source on VSS, so no body effect adds its own

@@ -36,3 +36,23 @@ def corner_shifts(trip: Dict[Tuple[str, float], float], diode: Dict[Tuple[str, f
         part = diode[(corner, temp)] - diode[(reference, temp)]
         shifts[(corner, temp)] = (total, part, total - part)
     return shifts
+
+
+def trip_table(loops: Dict[Tuple[str, float], Dict[str, float]],
+               shifts: Dict[Tuple[str, float], Tuple[float, float, float]]) -> str:
+    """Simple reStructuredText table of V_trip, its split shift and the loop delay."""
+    header = ["Corner", "Temp (C)", "V_trip (V)", "Shift (mV)", "Diode (mV)", "Rest (mV)", "t_d (ns)", "Period (us)"]
+    rows = []
+    for key, value in loops.items():
+        if key not in shifts:
+            raise TripDataError(f"no shift for {key[0]} at {key[1]:g} C")
+        if any(name not in value for name in ("vtrip", "delay_ns", "period_us")):
+            raise TripDataError(f"missing figures for {key[0]} at {key[1]:g} C")
+        total, part, rest = shifts[key]
+        rows.append([key[0], f"{key[1]:g}", f"{value['vtrip']:.4f}", f"{total * 1e3:+.1f}", f"{part * 1e3:+.1f}",
+                     f"{rest * 1e3:+.1f}", f"{value['delay_ns']:.1f}", f"{value['period_us']:.4f}"])
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule]) + "\n"

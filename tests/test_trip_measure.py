@@ -2,7 +2,7 @@
 
 import pytest
 
-from measure.trip import TripDataError, corner_shifts, printed_values
+from measure.trip import TripDataError, corner_shifts, printed_values, trip_table
 
 PRINTED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 vtrip               =  3.821838e-01 at=  6.743299e-06
@@ -50,3 +50,25 @@ def test_shift_uses_the_same_temperature():
 def test_shift_without_reference_fails():
     with pytest.raises(TripDataError):
         corner_shifts({("ss", 27): 0.41}, {("ss", 27): 0.12})
+
+
+def test_table_rows_in_order_with_split_shift():
+    loops = {("tt", 27.0): {"vtrip": 0.3399, "delay_ns": 50.1, "period_us": 0.9175},
+             ("ss_cold", 0.0): {"vtrip": 0.3768, "delay_ns": 65.7, "period_us": 1.1625}}
+    shifts = {("tt", 27.0): (0.0, 0.0, 0.0), ("ss_cold", 0.0): (0.0334, 0.0248, 0.0086)}
+    table = trip_table(loops, shifts)
+    print(table)
+    lines = table.splitlines()
+    assert lines[0] == lines[2] == lines[-1]
+    assert lines[3].split() == ["tt", "27", "0.3399", "+0.0", "+0.0", "+0.0", "50.1", "0.9175"]
+    assert lines[4].split() == ["ss_cold", "0", "0.3768", "+33.4", "+24.8", "+8.6", "65.7", "1.1625"]
+
+
+def test_table_without_shift_fails():
+    with pytest.raises(TripDataError):
+        trip_table({("ff_hot", 70.0): {"vtrip": 0.31, "delay_ns": 46.2, "period_us": 0.771}}, {})
+
+
+def test_table_with_missing_figure_fails():
+    with pytest.raises(TripDataError):
+        trip_table({("tt", 27.0): {"vtrip": 0.34, "period_us": 0.9175}}, {("tt", 27.0): (0.0, 0.0, 0.0)})

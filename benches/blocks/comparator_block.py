@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from measure.trip import TripDataError, corner_shifts, printed_values  # noqa: E402
+from measure.trip import TripDataError, corner_shifts, printed_values, trip_table  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -77,6 +77,7 @@ def main():
     parser.add_argument("--temps", nargs="+", type=float, default=[0, 27, 70])
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", type=Path, default=ROOT / "build/blocks/comparator")
+    parser.add_argument("--table", type=Path, help="also write the results as a reStructuredText table")
     args = parser.parse_args()
 
     # List every point, tt at each temperature first
@@ -106,6 +107,14 @@ def main():
         print(f"{name:12} {temp:5g} {value['vtrip']:8.4f} {total * 1e3:+7.1f} {part * 1e3:+7.1f} {rest * 1e3:+7.1f} "
               f"{value['vref']:7.4f} {value['vg']:6.3f} {value['vg_trip']:7.3f} {value['idiode_na']:7.1f} "
               f"{value['delay_ns']:6.1f} {value['width_ns']:6.1f} {value['period_us']:7.4f} {value['idd_na']:6.0f}")
+
+
+    # Write the table for the documents
+    # The console table pads its columns, so the documents take this one instead of parsing it.
+    if args.table:
+        args.table.parent.mkdir(parents=True, exist_ok=True)
+        args.table.write_text(trip_table(loops, shifts))
+        print(f"table written to {args.table}")
 
 
 if __name__ == "__main__":
