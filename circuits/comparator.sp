@@ -13,9 +13,9 @@ XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd
 XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=6u l=4u ng=10 ad=2.04p as=2.04p pd=18.8u ps=18.8u               $ 97 nA
 
 * matched pair
-* Every device is the same 1.25/2 um unit, nine in parallel on VREF against one on RAMP,
-* so both thresholds cancel at every corner. The density ratio of 12 sets a PTAT offset
-* of about -40 mV, which flattens V_trip at 0.34 V. The input stays a single 2.5 um2 unit
+* Every device is the same 1.25/2 um unit, eight in parallel on VREF against one on RAMP,
+* so both thresholds cancel at every corner. The density ratio of 10.5 sets an offset of
+* about -38 mV at 27 C, which puts V_trip at 0.34 V. The input stays a single 2.5 um2 unit
 * because its channel charge in triode adds about 7 fF per um2 to the ramp capacitance.
 XMREFA VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
 XMREFB VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
@@ -25,8 +25,7 @@ XMREFE VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18
 XMREFF VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
 XMREFG VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
 XMREFH VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
-XMREFI VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
-XMIN X VG RAMP VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u          $ 1.5 mV sigma, 0.45% of the period
+XMIN X VG RAMP VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
 
 * cascode holding DAC_OUT near 0.55 V
 XMCAS X CASCODE DAC_OUT VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             $ short, so X stays a small node
@@ -35,7 +34,7 @@ XMNCB CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p
 
 * first gain stage, threshold two VGS above ground
 XMG1 STAGE1 X LIFT VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                  $ narrow and long, so the threshold stays above V_trip at 70 C
-XMG1D LIFT LIFT VSS VSS sg13_lv_nmos w=0.3u l=16u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u      $ long, so the threshold clears V_trip by 0.1 V at ff_hot
+XMG1D LIFT LIFT VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ 4 um fired CMP early at ff_hot, 16 um slowed the trip at ss_cold
 XMPL1 STAGE1 GATE SUPPLY VDD sg13_lv_pmos w=1.2u l=1u ng=2 ad=0.408p as=0.408p pd=3.76u ps=3.76u           $ 60 nA, flows only while X is high
 
 * regeneration

@@ -13,9 +13,11 @@ RBIAS GATE 0 1G
 CBIAS GATE 0 0.5p
 
 * Mirror of 127 nA in place of the trim DAC at code 32
-* Fingers of the DAC unit's size; the array's 50 pF of gate load is lumped.
+* Fingers of the DAC unit's size with the array's junction areas; the array's 50 pF of
+* gate load is lumped. The idle groups' 63 drains and the array's straps add about 50 fF
+* on DAC_OUT, which slows X at the trip.
 XDIODE GATE GATE VDD VDD sg13_lv_pmos w=15u l=40u ng=25
-XDAC DAC_OUT GATE VDD VDD sg13_lv_pmos w=76.2u l=40u ng=127
+XDAC DAC_OUT GATE VDD VDD sg13_lv_pmos w=76.2u l=40u ng=127 ad=25.9p as=25.9p pd=239u ps=239u
 CGATE GATE VDD 50p
 
 * Enable, hold and clamp released in turn, as the power control does
@@ -32,7 +34,7 @@ XLOAD1 LOAD1 OSC_L VDD 0 sg13g2_buf_1
 XLOAD2 LOAD2 OSC_L VDD 0 sg13g2_buf_1
 
 * Wire loads of the macro
-XWDAC DAC_OUT 0 cparasitic c=10f
+XWDAC DAC_OUT 0 cparasitic c=50f
 XWRAMP RAMP 0 cparasitic c=4f
 XWVREF VREF 0 cparasitic c=3f
 XWCMP CMP 0 cparasitic c=3f
