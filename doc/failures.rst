@@ -337,3 +337,79 @@ Fix: the top, disable, wake and trim benches are plain decks that signoff runs o
 the drift benches run one ngspice process with no retry. The 200 us fallback operating
 point described above is gone with the wrapper, so a failed operating point now shows as a
 failed run and not as a slow start.
+
+Gain stage fired before the input saturated at ff_hot
+-----------------------------------------------------
+
+With the matched pair of 2.5/2 um units, the block bench at ff_hot and 70 C gave a V_trip
+of 0.3485 V, 20 mV below VREF, and a shift of -26.9 mV besides the diode's. The first gain
+stage's threshold (two VGS, 0.37 V there) sat so close to the ramp that X reached it while
+the input device was still in triode.
+
+Fix: the lift diode ``XMG1D`` was lengthened from 4 to 16 um, which brought that shift to
+-2.8 mV. The top bench then ran 30% slower at ss_cold than at tt, because X had to rise to
+a threshold near 0.75 V and drag the DAC output with it. 8 um is the compromise. With it the
+remainder is -11.5 mV at ff_hot and 70 C and +8.7 mV at ss_cold and 0 C (comparator block
+bench, schematic, before trim).
+
+Input device of 10 um2 lengthened the period
+---------------------------------------------
+
+The comparator pair was first drawn with every device at 10 um2, four 2.5/4 um units on VREF
+against one on RAMP. At tt and 27 C the block bench period rose from 1.035 us (2.5/2 um
+units, 5 um2) to 1.148 us, with V_trip almost unchanged (0.381 and 0.388 V). The input
+device is in triode for most of the ramp, and its channel charge comes out of the DAC
+current, so it acts as extra capacitance on RAMP in proportion to its area.
+
+Fix: the pair uses a 1.25/2 um unit, one on RAMP and eight on VREF. The density ratio then
+gives the negative offset that the frequency needs.
+
+Frequency at code 32 below the typical window
+---------------------------------------------
+
+After the Vittoz stages and the pair were rebuilt from single units, the top bench at tt
+gave 0.921 MHz at code 32 (frequency_typical needs 0.95 to 1.05 MHz). The ramp capacitance
+had grown with the 5 um2 input device, and V_trip was 0.387 V.
+
+Fix: a smaller input unit and a higher density ratio in the pair (four, nine, then eight
+reference units of 1.25/2 um) and three stage fingers on the last Vittoz stage. The top
+bench at tt gave 1.003, 1.041 and then 1.045 MHz (schematic, before trim).
+
+Top bench stalled at ff_hot when EN rose
+----------------------------------------
+
+``signoff sim signoff/klatick.toml top --corner ff_hot`` stops with "timestep too small"
+at 0.5003 us, at node ``xben.net1`` inside the bench's EN buffer, as EN starts to rise. The
+same deck stalls at the same point with the previous comparator and divider and with those
+of the first cut. Short runs of the deck to 1.5 us pass the edge when KLU is dropped, when
+the 1 TOhm shunt is dropped, or with reltol 1e-4. The configuration's solver options are
+unchanged, so the top bench gives no figure at ff_hot yet.
+
+Corner spread still wider than the trim range
+---------------------------------------------
+
+With the first cut, code 32 ran at 0.733 MHz at ss_cold and 1.341 MHz at ff_hot (ratio
+1.83), and code 63 reached only 0.906 MHz at ss_cold (top and trim benches, no mismatch).
+
+Changed: the ratioed pairs are built from single units, the diode is 80/20 um, and the
+design centre moved to 1.045 MHz at tt. The top bench now gives 0.810 MHz at ss_cold. The
+trim bench with two mismatch samples gives code 32 at 0.784 and 0.808 MHz at ss_cold and at
+1.263 and 1.296 MHz at ff_hot (ratio about 1.6), code 63 at 0.964 and 0.991 MHz at ss_cold,
+and code 0 at 0.951 and 0.978 MHz at ff_hot (schematic, before trim).
+
+Still missed: frequency_corners at ff_hot, trim_reach_high at ss_cold (0.919 MHz at 3
+sigma), trim_reach_low at ff_hot (1.021 MHz at 3 sigma) and trim_error at ss_cold (3.62% in
+one sample). V_trip still moves +33 and -28 mV (about 10% and 8%) at ss_cold and ff_hot,
+because the frequency needs a V_trip near 0.34 V and the diode's shift stays near 25 mV.
+The ss_cold period also rises 2% from 1.2 to 1.08 V. The ratio of ff_hot to ss_cold must
+come under 1.5625, and the block bench gives 1.560 before the top bench's extra 1% at
+ss_cold.
+
+Trim steps above 1.2% at the carries
+------------------------------------
+
+The plain trim deck gives steps of 1.42 to 1.50% at ss_cold and 1.34 to 1.41% at ff_hot,
+largest at the carries 7 to 8, 15 to 16 and 31 to 32, where the first period after the
+change is 11 to 19% short. The first cut's comparator and divider give 1.38 to 1.45% at
+ss_cold in the same deck (two samples each), so the rise came with the deck and the drawn
+array, not with these blocks. Not fixed.

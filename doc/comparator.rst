@@ -1,0 +1,128 @@
+Comparator and divider reference
+================================
+
+The trip voltage V_trip of the ramp is built in two blocks. The divider reference stacks
+three Vittoz stages on one long NMOS diode (``XMX``) and gives VREF. The comparator's
+reference devices carry a fixed current into VREF, and its input device passes the DAC
+current into RAMP until it saturates near VREF plus the pair's offset. X then rises
+behind the cascode, and the first gain stage switches CMP.
+
+Only the diode's threshold is meant to move V_trip at the process corners. Every ratioed
+pair is therefore built from one unit repeated as separate instances, so both thresholds
+of a pair move together. The diode's gate-source voltage falls about 0.87 mV/K and the
+Vittoz stages and the pair's density ratio add the rising terms, so V_trip is close to
+flat at tt.
+
+Sizes
+-----
+
+==============================  ===============================  ===========================================
+Device                          Size                             Reason
+==============================  ===============================  ===========================================
+Diode ``XMX``                   80/20 um, 8 fingers              smallest process shift, about +25 and -22 mV
+Vittoz stages ``XMA1`` to       1/10 um unit, one per device     10 um2, stays in weak inversion, and both
+``XMB3``                                                         devices of a stage shift together
+Stage currents ``XMPA*``        0.6/4 um PMOS fingers            ratio to the DAC unit holds at every corner
+Reference ``XMREFA`` to         eight 1.25/2 um units            density ratio of 10.5 against the input
+``XMREFH``
+Input ``XMIN``                  one 1.25/2 um unit               channel charge on RAMP kept small
+Reference current ``XMPR``      ten 0.6/4 um fingers, 97 nA      same fingers as the stage currents
+Lift diode ``XMG1D``            0.3/8 um                         gain stage threshold at ss_cold and ff_hot
+==============================  ===============================  ===========================================
+
+Note that the input device is 2.5 um2, below the 10 um2 of the other matched devices. Its
+channel charge in triode adds to the ramp capacitance, and a 10 um2 input lengthened the
+period by 11% (see the design failures). Its threshold sigma of about 1.4 mV is 0.4% of
+V_trip.
+
+Trip voltage at the corners
+---------------------------
+
+The comparator block bench closes the loop with the divider, the comparator, the ramp and
+the pulse generator, with a 127 nA mirror standing in for the DAC at code 32. Each corner
+runs at its own supply and capacitor corner (ss_cold at 1.08 V with cap_wcs, ff_hot at
+1.32 V with cap_bcs) and is swept over temperature. The shift is taken against tt at the
+same temperature and split into the diode's own VGS shift and the rest. V_trip is the
+ramp's peak, and t_d runs from the CMP decision to the restart of the ramp.
+
+You can run it with::
+
+    python3 benches/blocks/comparator_block.py --jobs 1 --table build/blocks/comparator/table.rst
+
+Results are schematic, before trim:
+
+=======  ========  ==========  ==========  ==========  =========  ========  ===========
+Corner   Temp (C)  V_trip (V)  Shift (mV)  Diode (mV)  Rest (mV)  t_d (ns)  Period (us)
+=======  ========  ==========  ==========  ==========  =========  ========  ===========
+tt       0         0.3450      +0.0        +0.0        +0.0       51.2      0.9497
+tt       27        0.3408      +0.0        +0.0        +0.0       46.5      0.9290
+tt       70        0.3378      +0.0        +0.0        +0.0       42.2      0.9114
+ss_cold  0         0.3785      +33.5       +24.8       +8.7       56.1      1.1884
+ss_cold  27        0.3727      +31.9       +24.0       +7.8       51.1      1.1609
+ss_cold  70        0.3674      +29.6       +20.2       +9.5       46.0      1.1317
+ff_hot   0         0.3176      -27.3       -23.9       -3.5       58.3      0.7913
+ff_hot   27        0.3133      -27.5       -22.2       -5.3       51.0      0.7718
+ff_hot   70        0.3099      -27.9       -16.3       -11.5      44.7      0.7619
+=======  ========  ==========  ==========  ==========  =========  ========  ===========
+
+The rest stays within the 14 mV allowed by the architecture's budget at every point, but
+above the 5 mV aim at ss_cold and at ff_hot and 70 C. At ss_cold most of it is the ramp
+running on while the slower gain stage decides. At ff_hot and 70 C the gain stage's
+threshold comes close to V_trip, so CMP switches before the input device is fully saturated.
+
+The bench's DAC mirror carries the junction areas of the 127 active units and 50 fF for the
+idle drains and the array's straps, because X drags the DAC output up at the trip. With
+this load the ratio of the ss_cold period to the tt period (1.279) is within 1% of the top
+bench's (1.291).
+
+Whole macro at code 32
+----------------------
+
+The top bench gives the frequency of the whole macro, with the extracted trim array, at
+code 32 without mismatch (schematic, before trim). You can run it at one corner with::
+
+    make rtl layout
+    signoff sim signoff/klatick.toml top --corner tt --out build/signoff/top_tt
+
+=======  =======  =========  ===========================================
+Corner   f (MHz)  I_DD (uA)  Row
+=======  =======  =========  ===========================================
+tt       1.0454   0.598      frequency_typical and frequency_corners met
+ss_cold  0.8097   0.486      frequency_corners met
+ff_hot   none     none       the run stalls when EN rises
+=======  =======  =========  ===========================================
+
+The block bench's period ratio of tt to ff_hot at 70 C (1.219) puts ff_hot near 1.27 MHz,
+above the 1.25 MHz of frequency_corners. The frequency ratio of ff_hot to ss_cold must stay
+under 1.5625 for both ends of that row to be met. The block bench gives 1.560 and the top
+bench's ss_cold figure adds about 1%, so the corner spread has to shrink before one design
+centre can meet both ends.
+
+Trim at the extreme corners
+---------------------------
+
+The trim bench runs codes 0 and 63, the six bounding steps and a search in one ngspice
+process per mismatch sample. Two samples at each extreme corner gave the figures below
+(schematic, before trim, with mismatch). You can run them with::
+
+    signoff sim signoff/klatick.toml trim --corner ss_cold --samples 2 -j 2 --out build/signoff/trim_ss
+    signoff sim signoff/klatick.toml trim --corner ff_hot --samples 2 -j 2 --out build/signoff/trim_ff
+
+========================  ===============  ===============  =====================
+Figure                    ss_cold          ff_hot           Limit
+========================  ===============  ===============  =====================
+Code 0 (MHz)              0.583, 0.601     0.951, 0.978     at most 1.01 (3 sigma)
+Code 32 (MHz)             0.784, 0.808     1.263, 1.296     0.80 to 1.25
+Code 63 (MHz)             0.964, 0.991     1.559, 1.597     at least 0.99 (3 sigma)
+Best code's error (%)     0.86, 3.62       0.23, 0.40       at most 1
+Largest step (%)          1.42, 1.50       1.34, 1.41       at most 1.2
+========================  ===============  ===============  =====================
+
+With two samples the 3 sigma figures are rough. trim_reach_high misses at ss_cold (0.919 MHz)
+and trim_reach_low at ff_hot (1.021 MHz). Code 32 at ff_hot lies above the 1.25 MHz of
+frequency_corners in both samples.
+
+The largest steps are at the carries (7 to 8, 15 to 16 and 31 to 32), where the first
+period after the change is 11% (ss_cold) to 19% (ff_hot) short. The first cut's comparator
+and divider give the same 1.38 to 1.45% at ss_cold in this deck, so the step does not come
+from these two blocks.
