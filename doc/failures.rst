@@ -347,8 +347,8 @@ stage's threshold (two VGS, 0.37 V there) sat so close to the ramp that X reache
 the input device was still in triode.
 
 Fix: the lift diode ``XMG1D`` was lengthened from 4 to 16 um, which brought that shift to
--2.8 mV. The top bench then ran 30% slower at ss_cold than at tt, because X had to rise to
-a threshold near 0.75 V and drag the DAC output with it. 8 um is the compromise. With it the
+-2.8 mV. The top bench's period at ss_cold then grew to 1.35 times that at tt, because X
+had to rise to a threshold near 0.75 V and drag the DAC output with it. 8 um is the compromise. With it the
 remainder is -11.5 mV at ff_hot and 70 C and +8.7 mV at ss_cold and 0 C (comparator block
 bench, schematic, before trim).
 
