@@ -7,15 +7,25 @@ XMENP ENABLE_B ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.05
 XMENN ENABLE_B ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u          $ 60 nA idle, about 1 mV of drop
 
-* reference device, source on VREF
-* Fingers keep the DAC unit's 0.6 um width, so mirror ratios hold at every corner.
-XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=1.8u l=2u ng=3 ad=0.612p as=0.612p pd=5.64u ps=5.64u              $ 54 nA, VG recovers from the discharge kick in 0.3 us
-XMREF VG VG VREF VSS sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                      $ matched to XMIN, 2 um2
+* reference current
+* Fingers of 0.6/4 um carry 9.7 nA at every corner, so the ratio of this current to the
+* DAC's, and with it the pair's offset, holds at ss and ff.
+XMPR VG GATE SUPPLY VDD sg13_lv_pmos w=6u l=4u ng=10 ad=2.04p as=2.04p pd=18.8u ps=18.8u               $ 97 nA
 
-* input device, source on RAMP
-* The DAC current reaches RAMP through this device until it saturates near
-* VREF plus the pair's offset, then X rises.
-XMIN X VG RAMP VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                         $ 1 um2; a larger gate kicks VG harder at each discharge
+* matched pair
+* Every device is the same 1.25/2 um unit, eight in parallel on VREF against one on RAMP,
+* so both thresholds cancel at every corner. The density ratio of 10.5 sets an offset of
+* about -38 mV at 27 C, which puts V_trip at 0.34 V. The input stays a single 2.5 um2 unit
+* because its channel charge in triode adds about 7 fF per um2 to the ramp capacitance.
+XMREFA VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFB VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFC VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFD VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFE VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFF VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFG VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMREFH VG VG VREF VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XMIN X VG RAMP VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u          $ 1.4 mV sigma, 0.4% of the period
 
 * cascode holding DAC_OUT near 0.55 V
 XMCAS X CASCODE DAC_OUT VDD sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u             $ short, so X stays a small node
@@ -24,7 +34,7 @@ XMNCB CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p
 
 * first gain stage, threshold two VGS above ground
 XMG1 STAGE1 X LIFT VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u                  $ narrow and long, so the threshold stays above V_trip at 70 C
-XMG1D LIFT LIFT VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMG1D LIFT LIFT VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u       $ 4 um fired CMP early at ff_hot, 16 um slowed the trip at ss_cold
 XMPL1 STAGE1 GATE SUPPLY VDD sg13_lv_pmos w=1.2u l=1u ng=2 ad=0.408p as=0.408p pd=3.76u ps=3.76u           $ 60 nA, flows only while X is high
 
 * regeneration
