@@ -144,4 +144,38 @@ XMISP7 CLKOUT_N RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 XMISP8 CLKOUT_N CLKOUT_L VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice minimum
 XMISN9 CLKOUT CLKOUT_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as OSC
 XMISP9 CLKOUT CLKOUT_N VDD VDD sg13_lv_pmos w=0.4u l=0.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u  $ as OSC
+* stack node capacitance
+* As in the pulse generator, every series-stack node gets 0.5 fF. Without it the
+* simulator stalled at ff_hot as EN rose through the input stage.
+XCEN_B_S EN_B_S VSS cparasitic c=0.5f
+XCSTAGE1_N STAGE1_N VSS cparasitic c=0.5f
+XCSTAGE1_P STAGE1_P VSS cparasitic c=0.5f
+XCSTAGE1_BS STAGE1_BS VSS cparasitic c=0.5f
+XCSTAGE2_N STAGE2_N VSS cparasitic c=0.5f
+XCSTAGE2_M STAGE2_M VSS cparasitic c=0.5f
+XCSTAGE2_D STAGE2_D VSS cparasitic c=0.5f
+XCSTAGE2_P STAGE2_P VSS cparasitic c=0.5f
+XCSTAGE2_BS STAGE2_BS VSS cparasitic c=0.5f
+XCSTAGE3_N STAGE3_N VSS cparasitic c=0.5f
+XCSTAGE3_M STAGE3_M VSS cparasitic c=0.5f
+XCSTAGE3_P STAGE3_P VSS cparasitic c=0.5f
+XCSTAGE3_BS STAGE3_BS VSS cparasitic c=0.5f
+XCSTAGE4_N STAGE4_N VSS cparasitic c=0.5f
+XCSTAGE4_M STAGE4_M VSS cparasitic c=0.5f
+XCSTAGE4_D STAGE4_D VSS cparasitic c=0.5f
+XCSTAGE4_P STAGE4_P VSS cparasitic c=0.5f
+XCSTAGE4_BS STAGE4_BS VSS cparasitic c=0.5f
+XCHEADER_GATE_S HEADER_GATE_S VSS cparasitic c=0.5f
+XCSENSE_S SENSE_S VSS cparasitic c=0.5f
+XCSENSE_T SENSE_T VSS cparasitic c=0.5f
+XCHOLD_S HOLD_S VSS cparasitic c=0.5f
+XCRELEASE_BS RELEASE_BS VSS cparasitic c=0.5f
+XCRUN_N RUN_N VSS cparasitic c=0.5f
+XCRUN_P RUN_P VSS cparasitic c=0.5f
+XCCLAMP_S CLAMP_S VSS cparasitic c=0.5f
+XCCLOCK_S CLOCK_S VSS cparasitic c=0.5f
+XCCLOCK_DS CLOCK_DS VSS cparasitic c=0.5f
+XCOSC_S OSC_S VSS cparasitic c=0.5f
+XCREADY_S READY_S VSS cparasitic c=0.5f
+XCCLKOUT_S CLKOUT_S VSS cparasitic c=0.5f
 .ends power_control

@@ -59,4 +59,13 @@ XMCRESET VSS RESET VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=
 XMCRESET_P VSS RESET_P VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCSTATE VSS STATE VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMCSTATE_B VSS STATE_B VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* stack node capacitance
+* Series-stack nodes have no gate on them, only a few tenths of a fF of junction, and the
+* simulator stalled at ss_cold with the arming latch half flipped. Each gets 0.5 fF, the
+* contact and short Metal1 stub that a drawn stack would have.
+XCARMED_P ARMED_P VSS cparasitic c=0.5f
+XCARMED_BP ARMED_BP VSS cparasitic c=0.5f
+XCSTATE_P1 STATE_P1 VSS cparasitic c=0.5f
+XCSTATE_P2 STATE_P2 VSS cparasitic c=0.5f
+XCDISCHARGE_N DISCHARGE_N VSS cparasitic c=0.5f
 .ends pulse_generator

@@ -337,3 +337,25 @@ Fix: the top, disable, wake and trim benches are plain decks that signoff runs o
 the drift benches run one ngspice process with no retry. The 200 us fallback operating
 point described above is gone with the wrapper, so a failed operating point now shows as a
 failed run and not as a slow start.
+
+Stalls at series-stack nodes at ss_cold and ff_hot
+--------------------------------------------------
+
+With reltol 3e-4, the top bench stopped with "timestep too small" (step 2.5e-20 s, no node
+named) at ff_hot 0.3 ns after EN began to rise, while EN was rising through the macro's
+input stage. With the earlier bench bias sink of 10/10 um devices it also stopped at ss_cold
+0.41 us after EN rose, with the pulse generator's arming latch half flipped as RESET rose
+through its threshold. Each stall came and went
+with the 1 TOhm shunts, trapezoidal integration or a relative tolerance of 1e-4, which is
+what a node with almost no capacitance does. The inner nodes of the series stacks there
+(ARMED_P and ARMED_BP in the latch, EN_B_S in the input stage) carry no gate and only a few
+tenths of a fF of junction.
+
+Fix: every series-stack node in the pulse generator and the power control has 0.5 fF through
+the kit's cparasitic element, about the contact and Metal1 stub of a drawn stack. The top
+bench then runs to its end at tt, ss_cold and ff_hot. In a short core deck at tt, 1 fF on every
+stack node that switches while the oscillator runs moved the code-32 period by 0.002% or less.
+
+A relative tolerance of 1e-3 still stalls the top bench at ss_cold, 21.5 us into the run,
+as CMP falls through the reset detector's threshold at the end of a pulse, so the
+configuration keeps 3e-4.
