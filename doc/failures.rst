@@ -429,3 +429,25 @@ largest at the carries 7 to 8, 15 to 16 and 31 to 32, where the first period aft
 change is 11 to 19% short. The first cut's comparator and divider give 1.38 to 1.45% at
 ss_cold in the same deck (two samples each), so the rise came with the deck and the drawn
 array, not with these blocks. Not fixed.
+
+Stalls at series-stack nodes at ss_cold and ff_hot
+--------------------------------------------------
+
+With reltol 3e-4, the top bench stopped with "timestep too small" (step 2.5e-20 s, no node
+named) at ff_hot 0.3 ns after EN began to rise, while EN was rising through the macro's
+input stage. With the earlier bench bias sink of 10/10 um devices it also stopped at ss_cold
+0.41 us after EN rose, with the pulse generator's arming latch half flipped as RESET rose
+through its threshold. Each stall came and went
+with the 1 TOhm shunts, trapezoidal integration or a relative tolerance of 1e-4, which is
+what a node with almost no capacitance does. The inner nodes of the series stacks there
+(ARMED_P and ARMED_BP in the latch, EN_B_S in the input stage) carry no gate and only a few
+tenths of a fF of junction.
+
+Fix: every series-stack node in the pulse generator and the power control has 0.5 fF through
+the kit's cparasitic element, about the contact and Metal1 stub of a drawn stack. The top
+bench then runs to its end at tt, ss_cold and ff_hot. In a short core deck at tt, 1 fF on every
+stack node that switches while the oscillator runs moved the code-32 period by 0.002% or less.
+
+A relative tolerance of 1e-3 still stalls the top bench at ss_cold, 21.5 us into the run,
+as CMP falls through the reset detector's threshold at the end of a pulse, so the
+configuration keeps 3e-4.
