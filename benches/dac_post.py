@@ -23,6 +23,7 @@ def main():
     print(f"dnl_lsb = {values['dnl_lsb']:.5f}")
     print(f"nonmonotonic = {values['nonmonotonic']}")
     print(f"lsb_na = {values['lsb_na']:.5f}")
+    print(f"fresh_solves = {values['fresh_solves']}")
 
 
 if __name__ == "__main__":

@@ -1,41 +1,74 @@
 """Trim DAC linearity figures."""
 
 import math
+from dataclasses import dataclass, field
 from pathlib import Path
 
 CODES = 64
 DIRECTIONS = ("up", "down")
+SOLVES = ("fresh", "chained", "resolved")
+GATE_TOLERANCE = 1e-3
 
 
 class DacDataError(ValueError):
     """The code listing is missing, garbled or incomplete."""
 
 
+@dataclass
+class Listing:
+    reference: float
+    passes: dict
+    gates: dict
+    solves: dict = field(default_factory=dict)
+
+
+def _number(text, path, number, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DacDataError(f"{path}:{number}: unreadable number {text!r} in {line.strip()!r}") from None
+    if not math.isfinite(value):
+        raise DacDataError(f"{path}:{number}: {text} is not a number")
+    return value
+
+
 def read_codes(path):
-    """Return {direction: [current per code]} from a listing of 'up|down CODE AMPS' lines."""
+    """Return the Listing of a 'reference GATE' line and 'up|down CODE AMPS GATE SOLVE' lines."""
     path = Path(path)
     if not path.is_file():
         raise DacDataError(f"{path}: no such file, so the DAC bench wrote no code listing")
 
+    reference = None
     found = {direction: {} for direction in DIRECTIONS}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if len(words) != 3 or words[0] not in DIRECTIONS:
-            raise DacDataError(f"{path}:{number}: expected 'up|down CODE CURRENT', got {line.strip()!r}")
+
+        # Take the fresh code-0 GATE
+        if words[0] == "reference":
+            if len(words) != 2 or reference is not None:
+                raise DacDataError(f"{path}:{number}: expected one 'reference GATE' line, got {line.strip()!r}")
+            reference = _number(words[1], path, number, line)
+            continue
+
+        if len(words) != 5 or words[0] not in DIRECTIONS or words[4] not in SOLVES:
+            raise DacDataError(f"{path}:{number}: expected 'up|down CODE CURRENT GATE fresh|chained|resolved', "
+                               f"got {line.strip()!r}")
         try:
             code = int(words[1])
-            current = float(words[2])
         except ValueError:
-            raise DacDataError(f"{path}:{number}: unreadable code or current in {line.strip()!r}") from None
+            raise DacDataError(f"{path}:{number}: unreadable code in {line.strip()!r}") from None
         if not 0 <= code < CODES:
             raise DacDataError(f"{path}:{number}: code {code} outside 0 to {CODES - 1}")
-        if not math.isfinite(current):
-            raise DacDataError(f"{path}:{number}: current {words[2]} is not a number")
         if code in found[words[0]]:
             raise DacDataError(f"{path}:{number}: code {code} listed twice in the {words[0]} pass")
-        found[words[0]][code] = current
+        current = _number(words[2], path, number, line)
+        gate = _number(words[3], path, number, line)
+        found[words[0]][code] = (current, gate, words[4])
+
+    if reference is None:
+        raise DacDataError(f"{path}: no 'reference GATE' line, so no point can be checked against the fresh solution")
 
     # Require every code in both passes
     for direction in DIRECTIONS:
@@ -43,7 +76,35 @@ def read_codes(path):
         if missing:
             shown = ", ".join(map(str, missing[:8])) + (" ..." if len(missing) > 8 else "")
             raise DacDataError(f"{path}: the {direction} pass lacks codes {shown}")
-    return {direction: [found[direction][code] for code in range(CODES)] for direction in DIRECTIONS}
+
+    # Only the sweep's first point is solved fresh by the sweep itself
+    for direction in DIRECTIONS:
+        for code, (_, _, solve) in found[direction].items():
+            first = direction == "up" and code == 0
+            if (solve == "fresh") != first:
+                raise DacDataError(f"{path}: code {code} of the {direction} pass is marked {solve}, "
+                                   "but only up 0 starts the sweep from scratch")
+
+    return Listing(
+        reference=reference,
+        passes={direction: [found[direction][code][0] for code in range(CODES)] for direction in DIRECTIONS},
+        gates={direction: [found[direction][code][1] for code in range(CODES)] for direction in DIRECTIONS},
+        solves={direction: [found[direction][code][2] for code in range(CODES)] for direction in DIRECTIONS},
+    )
+
+
+def check_gates(listing):
+    """Fail on any point whose GATE lies more than 1 mV from the fresh code-0 solution."""
+    for direction in DIRECTIONS:
+        for code, gate in enumerate(listing.gates[direction]):
+            if abs(gate - listing.reference) > GATE_TOLERANCE:
+                raise DacDataError(f"no true operating point at code {code} of the {direction} pass: GATE "
+                                   f"{gate:.6f} V against {listing.reference:.6f} V at code 0, after a fresh solve")
+
+
+def fresh_solves(listing):
+    """Count the points solved again from scratch."""
+    return sum(solve == "resolved" for direction in DIRECTIONS for solve in listing.solves[direction])
 
 
 def lsb(currents):
@@ -65,10 +126,13 @@ def falling_steps(currents):
     return sum(1 for k in range(1, len(currents)) if currents[k] < currents[k - 1])
 
 
-def figures(passes):
-    """Return dnl_lsb, nonmonotonic and lsb_na over both passes."""
+def figures(listing):
+    """Return dnl_lsb, nonmonotonic, lsb_na and fresh_solves over both passes."""
+    check_gates(listing)
+    passes = listing.passes
     return {
         "dnl_lsb": max(abs(value) for direction in DIRECTIONS for value in dnl(passes[direction])),
         "nonmonotonic": sum(falling_steps(passes[direction]) for direction in DIRECTIONS),
         "lsb_na": (passes["up"][1] - passes["up"][0]) * 1e9,
+        "fresh_solves": fresh_solves(listing),
     }
