@@ -1,6 +1,9 @@
 Trim DAC output current against code
 .include $ROOT/benches/bias_sink.sp
 
+* Read the switches here for the array's own configuration, which lists the array alone
+.include $ROOT/circuits/trim_switches.sp
+
 .param vdd=1.2
 
 * Tighten reltol to 1e-5, for a fifth more iterations. At 3e-4 code 0 read 28 pA apart in the
