@@ -337,3 +337,45 @@ Fix: the top, disable, wake and trim benches are plain decks that signoff runs o
 the drift benches run one ngspice process with no retry. The 200 us fallback operating
 point described above is gone with the wrapper, so a failed operating point now shows as a
 failed run and not as a slow start.
+
+DAC sweep too slow for the CI budget
+------------------------------------
+
+The first dac bench solved every code from scratch and took 58 to 99 s a sample at ss_cold,
+and the bench runs 90 times in each of the two configurations. A single DC sweep up and down the 64 codes, where each point
+starts from the one before, brings that to 24 to 26 s a run with mismatch (30 samples at tt,
+two runs at once on a shared 8-core machine, wall time of each run), not the few seconds that
+the budget asks for. The cost comes from two things:
+
+* About 60% of the sweep's Newton iterations are spent on the stack nodes of the switch
+  drivers. When a bit turns off, its two stacked NMOS nodes float up from VSS to a level set
+  by picoampere leakage, and Newton climbs that exponential at about one thermal voltage an
+  iteration. Over the first eight codes a step took 42 iterations, and 17 in a trial with
+  1 nS on the stack nodes (the circuit itself is unchanged). A nominal sweep at tt takes
+  about 6500 iterations.
+* Each iteration evaluates about 440 PSP devices, 117 of them dummies. With mismatch every
+  device carries its own parameters, and an iteration took about 3.4 ms against 1.8 to 2.4 ms without.
+
+The sweep keeps the chained points, because solving afresh costs about 170 iterations a point.
+
+Chained DAC points at the configuration's tolerance
+----------------------------------------------------
+
+At the macro configuration's reltol of 3e-4 the chained sweep read code 0 28 pA apart in the
+two passes (0.03 LSB) and I(1) - I(0) 2.5% high, as large as the unit sigma that
+``dac_unit_sigma`` judges. The sparse solver moved GATE by a further 54 uV.
+
+Fix: the dac deck sets reltol 1e-5. Code 0 then reads 1.4 pA apart in the two passes and
+I(1) - I(0) agrees within 0.2%, for a fifth more iterations. The deck also sets the
+configuration's 1 TOhm node shunt and KLU, so the array's own configuration solves alike;
+without the shunt the sweep took twice the iterations.
+
+Fresh re-solves that were never read
+------------------------------------
+
+The first version of the swept deck solved a straying point again with ``op``, read the
+new current with ``let`` while the new operating-point plot was current, and then
+destroyed that plot. The vector went with it, so the listing kept the chained value and
+marked it fresh. Fix: the deck returns to the sweep's plot before it reads the new plot's
+vectors, and a trial with a 30 uV window re-solved 31 points whose fresh currents agreed
+with the chained ones within 14 pA.
