@@ -343,9 +343,11 @@ DAC sweep too slow for the CI budget
 
 The first dac bench solved every code from scratch and took 58 to 99 s a sample at ss_cold,
 and the bench runs 90 times in each of the two configurations. A single DC sweep up and down the 64 codes, where each point
-starts from the one before, brings that to 24 to 26 s a run with mismatch (30 samples at tt,
-two runs at once on a shared 8-core machine, wall time of each run), not the few seconds that
-the budget asks for. The cost comes from two things:
+starts from the one before, brings that to 26 s a run in the macro configuration and 22 s on
+the extracted array alone, not the few seconds that the budget asks for. Together the 180 runs
+take 72 core-minutes (``signoff sim ... dac --samples 30 -j 2`` at tt, ss_cold and ff_hot in
+each configuration, two runs at once on a shared 8-core machine, totals from
+``scripts/bench_times.py``). The cost comes from two things:
 
 * About 60% of the sweep's Newton iterations are spent on the stack nodes of the switch
   drivers. When a bit turns off, its two stacked NMOS nodes float up from VSS to a level set
