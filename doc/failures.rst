@@ -359,6 +359,8 @@ each configuration, two runs at once on a shared 8-core machine, totals from
   device carries its own parameters, and an iteration took about 3.4 ms against 1.8 to 2.4 ms without.
 
 The sweep keeps the chained points, because solving afresh costs about 170 iterations a point.
+On the first mismatch sample at tt, run side by side on one machine, the first bench took 58 s
+and the sweep 19 s. Their currents agreed within 9 pA, and the DNL read 0.086 and 0.091 LSB.
 
 Chained DAC points at the configuration's tolerance
 ----------------------------------------------------
