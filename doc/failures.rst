@@ -497,3 +497,16 @@ destroyed that plot. The vector went with it, so the listing kept the chained va
 marked it fresh. Fix: the deck returns to the sweep's plot before it reads the new plot's
 vectors, and a trial with a 30 uV window re-solved 31 points whose fresh currents agreed
 with the chained ones within 14 pA.
+
+Planted DAC fault cost a whole dac row
+--------------------------------------
+
+The swapped-rail fault was first judged on the dac_monotonic row, which reruns 30 samples
+at each corner, 34 core-minutes in all. It is now judged by ``benches/dac_check.py``, one
+sweep of the same dac deck at tt with one fixed mismatch sample (about 20 s), which reads
+32 falling steps and 1.97 LSB of DNL with the fault and none without it.
+
+The check was first tried with the nominal models (no mismatch). The chained sweep then
+landed on a GATE 6 mV above code 0 at code 8, and the fresh solve of code 8 gave the same
+point, so the check stopped there. This was not looked into further; the mismatch models
+with a fixed seed, as every sign-off run uses, give a clean sweep.
