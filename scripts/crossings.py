@@ -81,6 +81,10 @@ BENCHES = [
 def corner_text(text, crossing):
     """A bench's text moved to the crossing: model sections, supply and temperature."""
     _, mos, cap, res, vdd, temp = crossing
+    if "cornerMOSlv.lib" not in text:
+        title, _, body = text.partition("\n")
+        text = (f"{title}\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerCAP.lib cap_typ\n"
+                f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n{body}")
     text = re.sub(r"(cornerMOSlv\.lib\s+)mos_tt(_mismatch)?", rf"\g<1>{mos}", text)
     text = re.sub(r"(cornerCAP\.lib\s+)cap_typ", rf"\g<1>{cap}", text)
     text = re.sub(r"^\.param (vdd|vsup)=1\.2\b", rf".param \g<1>={vdd:g}", text, flags=re.M)
@@ -93,9 +97,7 @@ def corner_text(text, crossing):
 
 def dac_text(text, crossing):
     """The DAC sign-off deck with the kit and array lines that sign-off would add."""
-    head = (f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerCAP.lib cap_typ\n"
-            f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n"
-            ".include $ROOT/circuits/trim_array.sp\n")
+    head = ".include $ROOT/circuits/trim_array.sp\n"
     if not re.search(r"^\.include \$ROOT/circuits/trim_switches\.sp", text, re.M):
         head += ".include $ROOT/circuits/trim_switches.sp\n"
     title, _, body = text.partition("\n")
@@ -111,9 +113,12 @@ def prepare(folder):
     shutil.copytree(ROOT / "build/rtl", folder / "build/rtl")
     for path in list((folder / "circuits").glob("*.sp")) + list((folder / "benches").rglob("*.sp")):
         path.write_text(path.read_text().replace("$ROOT", str(folder)))
-    spiceinit = KIT / "libs.tech/ngspice/.spiceinit"
+    # Load the kit's OSDI models and keep ngspice on one thread
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     for place in [folder / "benches", folder / "benches/blocks"]:
-        shutil.copy(spiceinit, place / ".spiceinit")
+        (place / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
 def run_one(folder, crossing, block, bench, judge):
