@@ -118,8 +118,11 @@ R11 to R16 come from the review of the first cut's results and of the revised pl
        leaves the trim range at ss_cold and ff_hot.
      - Blocks frequency_corners and the trim rows
      - Each ratioed pair is built from one unit finger repeated in series and parallel,
-       each device 10 um2 or more, and the diode is chosen for the smallest shift at
-       the V_trip that the frequency needs.
+       each device 10 um2 or more except the comparator's 2.5 um2 input (a larger one
+       adds its channel charge to the ramp), and an 80/20 um diode ends the divider.
+       The part of the shift outside the diode is now +8.7 and -11.5 mV. Still open:
+       the ff_hot to ss_cold ratio is 1.560 against 1.5625, so the trim reach and
+       frequency_corners miss at one end or the other.
      - Comparator block bench at tt, ss_cold and ff_hot, 0, 27 and 70 C; top f_mhz and
        the trim rows at every corner.
    * - R12
@@ -128,7 +131,8 @@ R11 to R16 come from the review of the first cut's results and of the revised pl
      - Blocks landing
      - The solver settings are measured against a tight run on the whole macro (periods
        within 0.05%), and each bench is cut to the periods that prove its rows. .ci/run
-       prints its own CPU total.
+       prints its own CPU total. Still open: options take off at most a fifth, and a
+       period still costs about 8 s, so CI stays near twice its budget.
      - .ci/run's CPU line; the README's tables of rate and of core-minutes by bench.
    * - R13
      - A trim step derived from DC currents misses a code-dependent capacitance on RAMP
