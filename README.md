@@ -98,24 +98,25 @@ standing in for the DAC at code 32, is in `doc/failures.rst`. It is flat within 
 0 to 70 C at tt, but rises 21% at ss_cold and falls 18% at ff_hot, so the code-32 frequency
 leaves the trim range at those corners.
 
+## Simulation rate
+
+A simulated period of the whole macro costs about 2100 to 2500 Newton iterations, 8 s of CPU
+on this machine, 93% of it in loading the 660 PSP devices. The table gives the top bench's
+period against a tight run (gear, reltol 1e-4, chgtol 1e-16) of the same deck at each corner,
+with the schematic blocks and the extracted array, before trim. The options in use are the
+last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
+
+| Setting | tt | ss_cold | ff_hot | Iterations a period at tt |
+|---|---|---|---|---|
+| reference period | 1023.485 ns | 1406.807 ns | 767.297 ns | 4395 |
+| reltol 3e-4, chgtol 1e-15 | +0.007% | +0.019% | -0.063% | 2109 |
+| trtol 2, xtrtol 2 | -0.014% | +0.023% | -0.099% | 1784 |
+| reltol 1e-3 | -0.018% | stalls at 21.5 us | not run | 1212 (earlier bias sink) |
+| reltol 3e-4, chgtol 3e-16 (in use) | +0.021% (short run) | +0.021% (short run) | -0.023% | about 2500 |
+
 ## Bench times
 
-Wall times of the single runs above on an 8-core machine that ran five to nine
-simulations at once. Runs use 20 ns step limits, and a run that stalls is retried with
-the other matrix solver and shorter limits; the times include the retries.
-
-| Bench | Simulated | Time a run |
-|---|---|---|
-| top (80 us) | whole macro with counter | 871 s at tt, 661 s at ss_cold |
-| disable (46 us) | whole macro with counter | 419 s at tt, 488 s at ff_hot |
-| wake (trim, then 80 us) | whole macro with counter, after a trim search without it | 976 s at tt, 946 s at ss_cold, 1055 s at ff_hot |
-| trim (one sample, 12 codes twice) | macro without counter | 326 s at tt, 289 s at ss_cold, 328 s at ff_hot; 384 to 405 s a sample with 8 mismatch samples at once at ss_cold |
-| temperature, supply | macro without counter, 3 to 6 runs | 191 and 195 s at tt, 260 and 265 s at ff_hot |
-| dac (one sample) | DAC only, DC, every code solved afresh | 58 to 99 s a sample with 30 samples at once at ss_cold |
-| jitter | macro without counter, RAMP held, one transient, two operating points, two .noise runs | 17 s at tt, 30 s at ss_cold, 25 s at ff_hot |
-
-These are over the planned 90 s a bench and 100 s a trim sample, so CI takes over an hour
-on 8 cores rather than 30 minutes.
+BENCH_TABLE
 
 ## Ports
 
