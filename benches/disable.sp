@@ -41,11 +41,16 @@ VARM1 ARM1 0 pwl(0 0 21u 0 21.001u 1.2)
 VRELEASE1 RELEASE1 0 pwl(0 0 24u 0 24.001u 1.2)
 VARM2 ARM2 0 pwl(0 0 26u 0 26.001u 1.2)
 VRELEASE2 RELEASE2 0 pwl(0 0 29.5u 0 29.501u 1.2)
-VARM3 ARM3 0 pwl(0 0 31.5u 0 31.501u 1.2)
+VARM3 ARM3 0 pwl(0 0 33.5u 0 33.501u 1.2)
 
 * Peak of the previous ramp and the near-trip flag
+* Clear the peak 2.8 us after the second wake-up, within a settled ramp, so that only settled
+* ramps count: a higher ramp earlier in the run, the wake-up ramp at ff_hot among them, kept
+* NEAR low and left out the third fall at tt and ff_hot.
 ERAMP RAMP_COPY 0 XDUT.XCORE.RAMP 0 1
 BPEAK 0 PEAK I = v(RAMP_COPY) > v(PEAK) ? 1m * (v(RAMP_COPY) - v(PEAK)) : 0
+VCLEAR CLEAR 0 pwl(0 0 32.3u 0 32.301u 1.2 32.32u 1.2 32.321u 0)
+BCLEAR PEAK 0 I = v(CLEAR) > 0.6 ? 1m * v(PEAK) : 0
 CPEAK PEAK 0 1p
 BNEAR NEAR 0 V = v(RAMP_COPY) > v(PEAK) - 2m ? 1.2 : 0
 
@@ -79,8 +84,8 @@ XBEN EN EN_IN VDDB 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-echo "disable: starting the transient to 41 us"
-tran 1n 41u 0 20n
+echo "disable: starting the transient to 43 us"
+tran 1n 43u 0 20n
 wrdata disable.txt v(osc) v(clkout) i(vdd) i(vsense) v(en) v(xdut.xcore.enable)
 .endc
 .end

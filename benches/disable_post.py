@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.waveform import average, crossings, high_times, read_wrdata, runts  # noqa: E402
 
 # Disabled-current window of the deck
-CURRENT_WINDOW = (37e-6, 41e-6)
+CURRENT_WINDOW = (39e-6, 43e-6)
 
 
 def main():

@@ -510,3 +510,15 @@ The check was first tried with the nominal models (no mismatch). The chained swe
 landed on a GATE 6 mV above code 0 at code 8, and the fresh solve of code 8 gave the same
 point, so the check stopped there. This was not looked into further; the mismatch models
 with a fixed seed, as every sign-off run uses, give a clean sweep.
+
+Disable bench missed its third EN fall
+--------------------------------------
+
+In the clean-clone CI run the disable bench found only two EN falls at tt and ff_hot, so
+disabled_current and clean_stop had no figure there. The third fall waits until RAMP comes
+within 2 mV of the previous ramp's peak, and the bench's peak detector kept the highest ramp
+of the whole run. With the resized comparator an earlier ramp, at ff_hot the wake-up ramp
+after the second disable, ran higher than the settled ones, so NEAR never rose.
+
+Fix: the bench clears the peak 2.8 us after the second wake-up, within a settled ramp, arms
+the third fall at 33.5 us and reads the disabled current from 39 to 43 us.
