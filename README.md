@@ -32,71 +32,45 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Single schematic simulations of the whole macro with estimated wire loads, each from
-`signoff sim signoff/klatick.toml BENCH --corner CORNER --samples 0` (no mismatch) on the
-revision that carries this README, unless the run column says otherwise. Figures are
-before trim unless the row is about the trimmed code. The full sign-off over corners and
-mismatch samples runs in CI and leaves its figures in `build/signoff/klatick/report.json`.
+Every figure below comes from the clean-clone CI run of 25 December 2026 (`.ci/run`, both
+sign-off configurations), worst over the corners and mismatch samples that each row takes.
+The trim array is simulated from its extracted layout in every macro bench (capacitance
+only); every other block is simulated from its schematic. Figures are before trim unless the
+row says after trim. The array's own configuration ended SIGNOFF PASS (DRC clean, LVS match, its
+planted wrong-rail fault caught). The macro's ended SIGNOFF FAIL: besides the missed rows below, its disable
+bench gave no figure at tt and ff_hot, which the bench fix that followed mends (single runs
+of `signoff sim signoff/klatick.toml disable` at the three corners, given in the row).
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| Frequency at code 32, tt | 0.95 to 1.05 MHz | 1.0011 MHz | top, tt, before trim |
-| Supply current at code 32, bias included, tt | at most 1.25 uA | 0.549 uA | top, tt, before trim |
-| Pulses per ramp, tt | exactly 1 | 1 | top, tt |
-| CMP release after DISCHARGE, tt | (no limit) | 102 ns | top, tt |
-| Frequency at code 32, ss_cold | 0.80 to 1.25 MHz | 0.733 MHz (missed) | top and trim, ss_cold, before trim |
-| Frequency at code 32, ff_hot | 0.80 to 1.25 MHz | 1.341 MHz (missed) | trim, ff_hot, before trim |
-| Frequency at codes 0 and 63 | code 0 at most 1.01, code 63 at least 0.99 MHz | 0.751 and 1.240 tt; 0.551 and 0.906 ss_cold (missed); 1.006 and 1.661 ff_hot (code 0 misses once mismatch is added) | trim, each corner |
-| Best code's error from 1.00 MHz | within 1% | 0.14% tt (code 32), 9.37% ss_cold (code 63, missed), 0.63% ff_hot (code 0) | trim, each corner |
-| Largest step between adjacent codes | at most 1.2% | 1.044% tt, 1.053% ss_cold, 1.039% ff_hot | trim, each corner |
-| Temperature drift after trim, 0 to 70 C | within 3% | 1.53% tt, 2.61% ss_cold, 1.06% ff_hot | temperature, after trim at 27 C |
-| Supply drift after trim, 1.08 to 1.32 V | at most 4% | 1.88% tt, 3.34% ss_cold, 1.80% ff_hot | supply, after trim at 1.2 V |
-| Disabled current, held bias excluded | at most 10 nA at ff_hot | 8.54 nA ff_hot, 1.38 nA tt | disable |
-| Runts after EN falls | none | 0 at tt and ff_hot; 0 at ss_cold in a run before the shorter diode switch and the slower HOLD release | disable |
-| Wake-up at the trimmed code | first edge 5 us, first period 5%, CLKOUT 25 us | first edge 1.51, 1.62 and 1.97 us; first period 0.09%, 0.12% and 0.39%; CLKOUT 17.5, 19.3 and 17.9 us at tt, ss_cold and ff_hot (codes 32, 63 and 0); no runts or CLKOUT glitches; CLK_READY on the 16th edge; both wake-ups (from the disabled operating point, and after a 10 us disable) | wake, after trim |
-| RMS period jitter, estimated from .noise (stretch) | at most 0.5% | 0.384% tt, 0.257% ss_cold, 0.558% ff_hot (missed) | jitter, code 32, before trim |
-| DAC DNL, 30 samples | within 0.5 LSB | 0.198 LSB ss_cold, monotonic in every sample; 0.19 LSB tt | dac, ss_cold with 30 mismatch samples; tt from an earlier revision with the same array and the older diode switch |
-| DAC LSB unit sigma, 30 samples | under 2% at tt | 1.62% tt, 1.31% ss_cold | dac, as above |
+| Row | Limit | Worst value | Corner | Met |
+|---|---|---|---|---|
+| frequency_typical (code 32) | 0.95 to 1.05 MHz | 1.0448 MHz | tt | yes |
+| frequency_corners (code 32) | 0.80 to 1.25 MHz | 1.282 MHz (0.809 at ss_cold) | ff_hot | no |
+| active_current, bias included | at most 1.25 uA | 0.600 uA | tt | yes |
+| disabled_current, bias excluded | at most 10 nA | 9.41 nA (after the bench fix) | ff_hot | yes |
+| clean_stop | no runts | 0 at every corner (after the bench fix) | all | yes |
+| untrimmed_sigma, 20 samples | at most 3% | 1.68% (code 32 from 1.016 to 1.079 MHz) | tt | yes |
+| trim_error, after trim | within 1% | 3.68%; one sample does not oscillate | ss_cold | no |
+| trim_reach_low, code 0 | at most 1.01 MHz at 3 sigma | 0.935 to 1.003 MHz over 20 samples | ff_hot | no |
+| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.963 to 1.044 MHz over 19 samples | ss_cold | no |
+| trim_step, bounding steps | at most 1.2% | 1.161% in 59 samples; sample 14 at ss_cold gives no figure | ss_cold | no |
+| dac_dnl, 30 samples a corner | within 0.5 LSB | 0.280 LSB | ss_cold | yes |
+| dac_monotonic | no falling step | 0 in all 90 samples | all | yes |
+| dac_unit_sigma, 30 samples | under 2% | 1.82% | tt | yes |
+| dac_dnl_drawn, extracted array alone, 30 samples | within 0.5 LSB | 0.266 LSB | tt | yes |
+| temperature_drift, after trim at 27 C | within 3% | 2.99% | ss_cold | yes |
+| supply_drift, after trim at 1.2 V | at most 4% | 5.17% | ss_cold | no |
+| wake_first_edge | at most 5 us | 2.49 us | ss_cold | yes |
+| wake_first_period | at most 5% | 7.68% | ff_hot | no |
+| wake_clkout | at most 25 us | 22.2 us | ss_cold | yes |
+| wake_runts, wake_clkout_glitches | none | 0 | all | yes |
+| jitter (stretch, .noise estimate) | at most 0.5% | 0.529%; no figure at ss_cold | ff_hot | no |
 
-The clean-clone CI run of this revision (`.ci/run`, 24 December 2026, 72 minutes of
-sign-off simulation on 8 cores, schematic) ended SIGNOFF OPEN and gave, over every corner
-and its mismatch samples:
-
-| Row | Limit | Worst value in CI |
-|---|---|---|
-| frequency_typical, active_current | 0.95 to 1.05 MHz; 1.25 uA | 1.0011 MHz; 0.550 uA (tt) |
-| frequency_corners | 0.80 to 1.25 MHz | 0.733 MHz ss_cold, 1.341 MHz ff_hot (missed, listed) |
-| disabled_current, clean_stop | 10 nA at ff_hot; no runts | 8.54 nA; 0 at every corner |
-| untrimmed_sigma, 20 samples | at most 3% | 1.86% (tt) |
-| trim_step, 20 samples a corner | at most 1.2% | 1.097% (ss_cold) |
-| trim_error, trim_reach_low, trim_reach_high | 1%; 1.01 MHz; 0.99 MHz | 14.1% ss_cold; 1.049 MHz ff_hot; 0.851 MHz ss_cold (missed, listed) |
-| dac_dnl, dac_monotonic, 30 samples a corner | 0.5 LSB; none | 0.198 LSB (ss_cold); monotonic in all 90 |
-| dac_unit_sigma, 30 samples | under 2% | 1.38% (tt) |
-| temperature_drift, supply_drift, after trim | 3%; 4% | 2.31%; 3.37% (ss_cold) |
-| wake rows, after trim | 5 us; 5%; 25 us; no runts or glitches | 1.97 us; 0.39% (ff_hot); 19.3 us (ss_cold); none |
-| jitter (stretch) | at most 0.5% | 0.558% ff_hot (missed, listed) |
-
-Some runs come from earlier states of this revision. The top and trim runs, and the
-jitter runs at tt and ss_cold, precede the slower HOLD release, which moves only the
-wake-up, by about 17 ns. The temperature run at ss_cold also precedes the six wake-up
-compensation devices on GATE. The supply and disable runs at ss_cold also precede the
-shorter diode switch and the long fallback operating point.
-
-Each code is measured on its second period in the trim bench. A code change while running
-turns groups on, and their units draw channel charge from DAC_OUT, so the period that
-follows the change is up to 15% long at tt (top bench, steps 32, 31, 32, 0, 63, 32, and
-trim bench). The next period is within 0.03% of the settled frequency of the top bench at
-codes 0, 31, 32 and 63 at tt, and code 0 measured at the start and at the end of the trim
-run differs by 0.015%. The trim code is a static input, so this matters only to benches
-that step it.
-
-Every row that is missed, or whose bench is not built yet, is listed with its best figure
-and reason in `signoff/pending`, which CI prints.
-
-The loaded trip voltage of the comparator and divider, in a closed loop with a mirror
-standing in for the DAC at code 32, is in `doc/failures.rst`. It is flat within 0.4% from
-0 to 70 C at tt, but rises 21% at ss_cold and falls 18% at ff_hot, so the code-32 frequency
-leaves the trim range at those corners.
+The IBIAS pin sits at 0.878 V at tt, 0.688 V at ss_cold and 1.086 V at ff_hot, with the
+bench's cascoded sink taking 25.0 nA at each (top bench). Every missed row, and every part
+of the specification not built yet, is listed with its reason in `signoff/pending`, which
+CI prints. The corner spread is the main open item: the comparator page
+(`doc/comparator.rst`) gives the block bench's trip voltages, and `doc/crossings.rst` the
+blocks at the crossings.
 
 ## Simulation rate
 
@@ -116,7 +90,26 @@ last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
 
 ## Bench times
 
-BENCH_TABLE
+Core-minutes by bench in the same clean-clone run on 8 cores, summed from each run's wall
+time by `scripts/bench_times.py` (the runs shared the cores, so the sum exceeds the CPU
+time). The temperature and supply benches are command benches, which the table does not
+time; the whole run took 454.1 core-minutes of CPU (user plus system, printed by
+`.ci/run`), against the budget of 200, and 78 minutes of wall time.
+
+| Bench | Runs | Core-minutes | How it runs |
+|---|---|---|---|
+| trim | 60 | 373.9 | plain deck, trim search in its control block |
+| dac (macro configuration) | 90 | 49.5 | plain deck, one DC sweep up and down with fresh re-solves |
+| wake | 3 | 34.6 | plain deck with the co-simulated counter |
+| disable | 3 | 26.9 | plain deck with the co-simulated counter |
+| top | 3 | 15.5 | plain deck with the co-simulated counter |
+| dac (array configuration) | 30 | 12.3 | the same deck on the extracted array alone |
+| jitter | 3 | 2.1 | plain deck, .noise |
+| temperature, supply | 3 each | not timed | command bench, one ngspice process each |
+
+No bench retries a run. The trim bench is the cost: about 30 simulated periods a sample,
+since every code keeps two periods (the first after a change is up to 21% long), at about
+8 s a period.
 
 ## Ports
 
