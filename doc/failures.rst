@@ -522,3 +522,22 @@ after the second disable, ran higher than the settled ones, so NEAR never rose.
 
 Fix: the bench clears the peak 2.8 us after the second wake-up, within a settled ramp, arms
 the third fall at 33.5 us and reads the disabled current from 39 to 43 us.
+
+CI over its CPU budget
+----------------------
+
+The first cut's clean-clone CI run took 380 core-minutes against a budget of 200. Three
+attempts so far:
+
+* Solver options, measured against tight runs of the top bench (simulation rate page): KLU
+  took off about a quarter, but no other option took off more than a fifth without moving
+  the period by more than 0.05%, and the ff_hot period needed chgtol 3e-16, which costs a
+  fifth more.
+* Plain decks run once by sign-off, with the retries and the 200 us fallback operating
+  point gone, and the top, wake and disable benches cut to 22, 56 and 43 us.
+* The DAC bench as one DC sweep with fresh re-solves, 22 to 26 s a run instead of 48 to 99 s.
+
+The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of them in the
+trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
+extracted and a sixth of every device load in its shorted dummies. The budget needs either
+a period near 3 s or a trim bench that proves its rows in about 8 periods.
