@@ -14,6 +14,10 @@ from measure.waveform import read_wrdata, rising_edges  # noqa: E402
 # Periods after wake-up before the measured one, at each swept condition
 SETTLE = 2
 
+# Run on to the next OSC rising edge, through its fall
+NEXT_RISE = ["delete all", "stop when v(osc) < 0.3", "resume", "delete all", "stop when v(osc) > 0.9", "resume"]
+WAVES = "v(osc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"
+
 
 def bench_lines(vdd):
     """Supplies, sink, enable, trim inputs at code 32, the macro without its counter, and its loads."""
@@ -105,15 +109,10 @@ def control(reference, conditions):
              "  end",
              "  let previous = now",
              "  if finished eq 0",
-             "    delete all",
-             "    stop when v(osc) < 0.3",
-             "    resume",
-             "    delete all",
-             "    stop when v(osc) > 0.9",
-             "    resume",
+             *["    " + line for line in NEXT_RISE],
              "  end",
              "end",
-             "wrdata drift_reference.txt v(osc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"]
+             f"wrdata drift_reference.txt {WAVES}"]
 
     # Rerun the best code from wake-up at each other condition
     for number, (vdd, temp) in enumerate(conditions, start=1):
@@ -125,14 +124,9 @@ def control(reference, conditions):
                   "stop when v(osc) > 0.9", "tran 1n 20u 0 20n",
                   f"while rises lt {SETTLE + 1}",
                   "  let rises = rises + 1",
-                  "  delete all",
-                  "  stop when v(osc) < 0.3",
-                  "  resume",
-                  "  delete all",
-                  "  stop when v(osc) > 0.9",
-                  "  resume",
+                  *["  " + line for line in NEXT_RISE],
                   "end",
-                  f"wrdata drift_{number}.txt v(osc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"]
+                  f"wrdata drift_{number}.txt {WAVES}"]
     return lines + [".endc"]
 
 
