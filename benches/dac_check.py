@@ -10,10 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.macro import KIT_CELLS, MODELS, write_spiceinit  # noqa: E402
 from measure.dac import DacDataError, figures, read_codes  # noqa: E402
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
 
 
 def deck():
@@ -21,7 +19,7 @@ def deck():
     title, _, body = (ROOT / "benches/dac.sp").read_text().partition("\n")
     head = [f".lib {MODELS}/cornerMOSlv.lib mos_tt_mismatch", f".lib {MODELS}/cornerRES.lib res_typ",
             f".lib {MODELS}/cornerCAP.lib cap_typ", ".option seed=1 method=gear", ".temp 27",
-            f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+            f".include {KIT_CELLS}",
             f".include {ROOT}/circuits/trim_array.sp"]
     return "\n".join([title, *head, body.replace("$ROOT", str(ROOT))])
 
@@ -29,11 +27,7 @@ def deck():
 def main():
     with tempfile.TemporaryDirectory(prefix="dac_check_") as folder:
         print("dac_check: sweeping the 64 codes at tt, schematic array, one fixed mismatch sample", flush=True)
-        # Load the kit's OSDI models and keep ngspice on one thread
-        osdi = KIT / "libs.tech/ngspice/osdi"
-        init = ["set num_threads=1", "set ng_nomodcheck"]
-        init += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-        (Path(folder) / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(folder)
         (Path(folder) / "dac.sp").write_text(deck())
         done = subprocess.run(["ngspice", "-b", "dac.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))

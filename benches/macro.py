@@ -7,13 +7,23 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MODELS = KIT / "libs.tech/ngspice/models"
 # A failed run of ngspice says one of these
 FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal|unknown subckt|Unable to open", re.M)
 
 
 class RunError(Exception):
     pass
+
+
+def write_spiceinit(folder):
+    """A start-up file for runs outside sign-off: the kit's OSDI models, one thread."""
+    osdi = KIT / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def environment():

@@ -11,8 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
+sys.path.insert(0, str(ROOT))
+
+from benches.macro import KIT_CELLS, MODELS, write_spiceinit  # noqa: E402
 
 # name, MOS section, capacitor section, resistor section, supply, temperature
 CROSSINGS = [
@@ -84,7 +85,7 @@ def corner_text(text, crossing):
     if "cornerMOSlv.lib" not in text:
         title, _, body = text.partition("\n")
         text = (f"{title}\n.lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerCAP.lib cap_typ\n"
-                f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\n{body}")
+                f".include {KIT_CELLS}\n{body}")
     text = re.sub(r"(cornerMOSlv\.lib\s+)mos_tt(_mismatch)?", rf"\g<1>{mos}", text)
     text = re.sub(r"(cornerCAP\.lib\s+)cap_typ", rf"\g<1>{cap}", text)
     text = re.sub(r"^\.param (vdd|vsup)=1\.2\b", rf".param \g<1>={vdd:g}", text, flags=re.M)
@@ -117,12 +118,8 @@ def prepare(folder):
     shutil.copytree(ROOT / "build/rtl", folder / "build/rtl")
     for path in list((folder / "circuits").glob("*.sp")) + list((folder / "benches").rglob("*.sp")):
         path.write_text(path.read_text().replace("$ROOT", str(folder)))
-    # Load the kit's OSDI models and keep ngspice on one thread
-    osdi = KIT / "libs.tech/ngspice/osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    init += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     for place in [folder / "benches", folder / "benches/blocks"]:
-        (place / ".spiceinit").write_text("\n".join(init) + "\n")
+        write_spiceinit(place)
 
 
 def run_one(folder, crossing, block, bench, judge):
