@@ -139,7 +139,9 @@ R11 to R16 come from the review of the first cut's results and of the revised pl
        and can pass a failing step.
      - Blocks trim_step
      - The trim bench keeps transient periods for the bounding steps 0-1, 1-2, 3-4, 7-8,
-       15-16 and 31-32, each code on its second period.
+       15-16 and 31-32, each code on its second period. Steps derived from the group
+       currents were tried and missed the 0.1% agreement at ff_hot (0.107%), because of
+       the GATE kick residue after each code change (failures page).
      - trim bench, step_max_pct at every corner with its samples.
    * - R14
      - DAC codes solved from the previous code's solution land on false operating points

@@ -526,7 +526,7 @@ the third fall at 33.5 us and reads the disabled current from 39 to 43 us.
 CI over its CPU budget
 ----------------------
 
-The first cut's clean-clone CI run took 380 core-minutes against a budget of 200. Three
+The first cut's clean-clone CI run took 380 core-minutes against a budget of 200. Four
 attempts so far:
 
 * Solver options, measured against tight runs of the top bench (simulation rate page): KLU
@@ -536,8 +536,35 @@ attempts so far:
 * Plain decks run once by sign-off, with the retries and the 200 us fallback operating
   point gone, and the top, wake and disable benches cut to 22, 56 and 43 us.
 * The DAC bench as one DC sweep with fresh re-solves, 22 to 26 s a run instead of 48 to 99 s.
+* Trim steps derived from the group currents, which halve the trim bench's periods but miss
+  the design review's 0.1% agreement at ff_hot (see the next entry).
 
 The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of them in the
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
 extracted and a sixth of every device load in its shorted dummies. The budget needs either
 a period near 3 s or a trim bench that proves its rows in about 8 periods.
+
+Derived trim steps disagree with the simulated ones at ff_hot
+-------------------------------------------------------------
+
+As a fourth attempt at the CPU budget, the trim bench simulated only codes 0, 1, 31, 32 and
+63 and the search, and derived the steps 1-2, 3-4, 7-8 and 15-16 from the group currents at
+code 63 (each source switch's current, read from the schematic switches, less its rail
+pull-down's) through 1/f = a/I + t_d fitted on the simulated codes. A run measured 7 codes
+instead of about 14 and took 210 s at tt instead of 464 s. The design review's condition is
+that the derived 0-1 and 31-32 steps agree with the simulated ones within 0.1%. They did
+so at tt (0.042 and 0.045%, samples 1 and 2) and at ss_cold (0.046 and 0.080%), but at
+ff_hot they differed by 0.081 and 0.107%, so the derived steps would not count in about
+half of the ff_hot samples (schematic runs with the extracted array, before trim).
+
+Cause: every code change leaves a residue of its GATE kick, tens of microvolts, which decays
+with GATE's 25 us time constant and so still holds during the measured second period. The
+base group's current, which sees the same GATE, read 95.09 nA at code 0 and 95.45 nA at code
+63 in one run at tt, and it moved by up to 0.08% across the 31-32 carry. The simulated steps
+carry that residue, while the currents of one code scale together and do not. At ff_hot the
+off pull-downs also leak 0.1 to 0.6 nA each (mismatch of a minimum device), which read as
+most of a unit until the bench subtracted it.
+
+Result: the trim bench keeps the transient bounding steps. The budget still misses, and the
+derived steps stay out until the GATE kick residue falls well below 0.1%.
+
