@@ -6,6 +6,7 @@ gives the failing case, its severity, the fix or the reason for none, and the te
 run that covers it. R1 to R10 come from the first review of the plan; C1 to C4 come from
 a second reading of the plan and the specification, in which nothing was simulated.
 R11 to R16 come from the review of the first cut's results and of the revised plan.
+R17 comes from the clean-clone CI run of the revised design.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +163,13 @@ R11 to R16 come from the review of the first cut's results and of the revised pl
      - Benches are plain decks run once by signoff, and a command bench only where a
        trim search is needed. A stall is mended at its node or option.
      - The CI log, in which no run is retried; failures notes for each stall.
+   * - R17
+     - A DC operating point whose gmin and source stepping fail becomes a transient one,
+       which ends while the 25 nA bias is still pulling the 14 pF GATE line down. Trim
+       sample 14 at ss_cold started with GATE 0.22 V above its level, and no OSC edge came
+       in the 80 us run.
+     - Blocks the trim rows; reads as a dead oscillator
+     - None in the circuit, which starts normally from its solved operating point. Every
+       bench that reads a transient must refuse a run whose operating point came from the
+       fallback, as the jitter bench does. Open.
+     - trim bench at ss_cold, sample 14; the run log's operating-point notes.

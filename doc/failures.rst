@@ -541,3 +541,57 @@ The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of th
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
 extracted and a sixth of every device load in its shorted dummies. The budget needs either
 a period near 3 s or a trim bench that proves its rows in about 8 periods.
+
+No OSC edge after a failed operating point at ss_cold
+-----------------------------------------------------
+
+In the clean-clone CI run (commit 9567d86), mismatch sample 14 of the trim bench at
+ss_cold gave no OSC edge in its 80 us, and the supply drew only the bias, 27 nA. The
+figures below come from that run's deck (schematic blocks with the extracted array,
+before trim, code 0 from wake-up), rerun with ngspice alone.
+
+No device margin is involved. The deck's DC operating point needs dynamic gmin stepping in
+every sample, and for this draw dynamic gmin stepping, true gmin stepping and source
+stepping all failed. The simulator then solved a transient operating point, which ended
+while the IBIAS pin was still pulling the GATE line down. The run therefore began with
+GATE at 0.906 V instead of 0.688 V, and every mirror of GATE saw only 0.17 V of
+source-gate voltage. The line holds about 14 pF, almost all of it the array's gates. The
+sink's 24 nA moved it by 1.7 mV/us and would have needed about 130 us to bring it to its
+level.
+
+With that starved bias the comparator woke in its tripped state, as it is meant to, but
+its regeneration kept X high until the bias had recovered. The arming latch never saw CMP
+low, and DISCHARGE held RAMP at 0 V. Carried on to 300 us, the same run released CMP 68 us
+after EN rose, with GATE at 0.788 V, and reached its first trip at 93.3 us, where the
+simulator stopped with too many iterations in that half-biased state.
+
+From its solved operating point the same draw starts like the others. Seeded with a
+nodeset of 0.69 V on IBIAS (in a copy of the deck, not in the bench), the operating point
+converged to GATE at 0.688 V and the first OSC edge came 3.28 us after EN rose, against
+3.37 us for sample 13. The whole trim search then ran, with 0.607 MHz at code 0, 1.003 MHz
+at code 63, a trimmed error of 0.26% and a largest bounding step of 1.12%. A nodeset of
+0.9 V, or 1 GOhm to VSS from DAC_OUT, from VDDL or from the comparator's or the divider's
+inner nodes, also let it converge. The fault is a fragile gmin-stepping path, not a property
+of the draw. Solved alone, 1 of the first 100 ss_cold seeds fell back (seed 14),
+and the other 99 converged by dynamic gmin stepping in 182 to 312 iterations.
+
+A hold on DAC_OUT while disabled was tried as a circuit fix, because the floating DAC_OUT
+sits at a level set by femtoampere leakage. Two stacked minimum NMOS from DAC_OUT to VSS,
+gated by the comparator's ENABLE_B, leak 76 pA at ff, 1.32 V and 70 C while enabled. With
+them the operating points of all 100 ss_cold seeds and of 20 seeds each at tt and ff_hot
+converged, in about 30% fewer iterations at ss_cold. The hold was dropped. At wake-up
+DAC_OUT then rises from 0 V instead of its floating level (0.19 V at ss_cold), and the
+units' drain overlap puts that larger step onto GATE, which the wake-up compensation
+devices do not cancel. In the top bench at ss_cold GATE stood 0.45 mV above its disabled
+value 2 us after EN rose, against 0.13 mV without the hold, and 0.15 mV was still left at
+25 us. The period came out 0.5% long and crept back by 0.3% over 20 us (0.807 against
+0.809 MHz), and at tt the frequency fell by 0.05%.
+
+Fix: none in the circuit. The jitter bench already refuses a run whose operating point
+came from the transient fallback, and every other bench that reads a transient needs the
+same check, because such a run can read as a dead oscillator (design review, R17).
+
+Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an off NMOS
+with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,
+1.32 V and 70 C, about 2% of the code-32 DAC current at ff_hot, which lowers the frequency
+there. It is unchanged.
