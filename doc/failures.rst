@@ -589,7 +589,10 @@ value 2 us after EN rose, against 0.13 mV without the hold, and 0.15 mV was stil
 
 Fix: none in the circuit. The jitter bench already refuses a run whose operating point
 came from the transient fallback, and every other bench that reads a transient needs the
-same check, because such a run can read as a dead oscillator (design review, R17).
+same check, because such a run can read as a dead oscillator (design review, R17). A
+nodeset of 0.69 V on IBIAS in the trim deck let all 100 ss_cold seeds and 20 seeds each at
+tt and ff_hot converge, each to its own GATE level (0.687 to 1.087 V). It only moves the
+solver's path, so the check is still needed.
 
 Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an off NMOS
 with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,
