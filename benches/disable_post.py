@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.waveform import average, crossings, high_times, read_wrdata, runts  # noqa: E402
+from measure.runlog import refuse_fallback  # noqa: E402
 
 # Disabled-current window of the deck
 CURRENT_WINDOW = (39e-6, 43e-6)
@@ -22,6 +23,9 @@ def main():
     vdd = float(vdd)
 
     try:
+        # Refuse a run that started from the transient fallback
+        refuse_fallback(folder)
+
         wave = read_wrdata(str(Path(folder) / "disable.txt"))
         time, osc, clkout = wave.time, wave["osc"], wave["clkout"]
 

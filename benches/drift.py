@@ -22,7 +22,7 @@ WAVES = "v(osc) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)"
 def bench_lines(vdd):
     """Supplies, sink, enable, trim inputs at code 32, the macro without its counter, and its loads."""
     lines = [f"VDD VDD 0 {vdd:g}", f"VDDB VDDB 0 {vdd:g}",
-             "VSENSE IBIAS SINK_IN 0", "XSINK SINK_IN VDDB 0 bias_sink",
+             "VSENSE IBIAS SINK_IN 0", "XSINK SINK_IN VDDB 0 bias_sink", ".nodeset v(IBIAS)=0.69",
              "VENRAW EN_RAW 0 pwl(0 0 0.3u 0 0.301u 1)", "BEN EN_IN 0 V = v(EN_RAW) * v(VDDB)",
              "XBEN EN EN_IN VDDB 0 sg13g2_buf_1"]
     for bit in range(6):

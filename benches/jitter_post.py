@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.runlog import RunLogError, refuse_fallback  # noqa: E402
 from measure.jitter import (JitterDataError, bandwidth, charge_noise, comparator_noise, period_jitter,  # noqa: E402
                             read_point, read_spectrum)
 
@@ -36,9 +37,7 @@ def main():
 
     try:
         # Refuse a run whose operating point came from the transient fallback
-        log = folder / "run.log"
-        if log.is_file() and "Transient op" in log.read_text(errors="replace"):
-            raise JitterDataError(f"{log}: an operating point was found only by the transient fallback")
+        refuse_fallback(folder)
 
         print("jitter_post: reading the operating point and spectra", file=sys.stderr)
         point = read_point(folder / "jitter_point.txt", POINT)
@@ -54,7 +53,7 @@ def main():
         result = period_jitter(volts, charge, point["ramp_current"], point["ramp_capacitance"], point["trip_level"],
                                float(temperature))
         corner_mhz = bandwidth(frequencies, comparator["gain"]) * 1e-6
-    except JitterDataError as error:
+    except (JitterDataError, RunLogError) as error:
         sys.exit(f"jitter_post: {error}")
 
     print(f"comparator_noise_uv = {volts * 1e6:.4f}")

@@ -11,7 +11,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech/ngspice/models"
 # A failed run of ngspice says one of these
-FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal|unknown subckt|Unable to open", re.M)
+FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal|unknown subckt|Unable to open|"
+                      r"Transient op started", re.M)
 
 
 class RunError(Exception):
@@ -80,6 +81,10 @@ def run(folder, name, text, progress=None):
     # Describe a failure in words of its own, since sign-off reads this output for ngspice's error lines
     bad = FAILURES.search(log)
     if process.returncode != 0 or bad:
-        reason = "the solver stalled" if bad and "Timestep" in bad.group(0) else "ngspice reported a failure"
+        reason = "ngspice reported a failure"
+        if bad and "Timestep" in bad.group(0):
+            reason = "the solver stalled"
+        elif bad and "Transient op" in bad.group(0):
+            reason = "the operating point was found only by the transient fallback"
         raise RunError(f"{name}: {reason} (exit {process.returncode}); see {path.with_suffix('.log')}")
     return log

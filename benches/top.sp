@@ -10,6 +10,11 @@ VDDB VDDB 0 {vdd}
 VSENSE IBIAS SINK_IN 0
 XSINK SINK_IN VDDB 0 bias_sink
 
+* Seed the operating point with the bias pin near its ss_cold level
+* Without it, one ss_cold draw in a hundred fails every stepping method, and the transient
+* operating point that ngspice falls back to starts the run with GATE still settling.
+.nodeset v(IBIAS)=0.69
+
 * Enable at 0.5 us through a kit buffer
 VEN EN_IN 0 pwl(0 0 0.5u 0 0.501u {vdd})
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1

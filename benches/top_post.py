@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.loop import pulses_per_ramp, release_times  # noqa: E402
 from measure.waveform import average, average_over_periods, first_rise_after, mean_period, read_wrdata  # noqa: E402
+from measure.runlog import refuse_fallback  # noqa: E402
 
 # Whole periods after CLK_READY that the figures need, at the slowest corner
 PERIODS_AFTER_READY = 3
@@ -22,6 +23,9 @@ def main():
     vdd = float(vdd)
 
     try:
+        # Refuse a run that started from the transient fallback
+        refuse_fallback(folder)
+
         wave = read_wrdata(str(Path(folder) / "top.txt"))
         time = wave.time
         osc = wave["osc"]

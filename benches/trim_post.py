@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.trim import best_bracketed, largest_step, period_codes, settled_frequencies  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
+from measure.runlog import refuse_fallback  # noqa: E402
 
 
 def main():
@@ -19,6 +20,9 @@ def main():
     vdd = float(vdd)
 
     try:
+        # Refuse a run that started from the transient fallback
+        refuse_fallback(folder)
+
         wave = read_wrdata(str(Path(folder) / "trim.txt"))
         bits = [wave[f"trim{bit}"] for bit in range(6)]
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.waveform import (clkout_glitches, edges_before, first_period_error, first_rise_after,  # noqa: E402
                               high_times, read_wrdata, runts)
+from measure.runlog import refuse_fallback  # noqa: E402
 
 # Wake times of the deck, and the window of settled periods after each, in seconds
 WAKES = [(0.5e-6, 20e-6, 26e-6), (30e-6, 50e-6, 56e-6)]
@@ -24,6 +25,9 @@ def main():
     vdd = float(vdd)
 
     try:
+        # Refuse a run that started from the transient fallback
+        refuse_fallback(folder)
+
         wave = read_wrdata(str(Path(folder) / "wake.txt"))
         time, osc, clkout, ready, gate = wave.time, wave["osc"], wave["clkout"], wave["clk_ready"], wave["ibias"]
         found = []
@@ -63,7 +67,11 @@ def main():
                               runts=len(bad), glitches=len(glitches), ready_edge=ready_edge, gate=disturbance))
             for event in bad + glitches:
                 print(f"wake_post: wake {number}: {event.reason} at {event.time * 1e6:.4f} us", file=sys.stderr)
-    except ValueError as error:
+
+        # Code of the second wake-up, which the deck trims
+        index = next(i for i, when in enumerate(time) if when >= WAKES[1][1])
+        code = sum(1 << bit for bit in range(6) if wave[f"trim{bit}"][index] > 0.5 * vdd)
+    except (KeyError, ValueError) as error:
         sys.exit(f"wake_post: {error}")
 
     print(f"first_edge_us = {max(item['first'] for item in found) * 1e6:.5f}")
@@ -73,6 +81,7 @@ def main():
     print(f"clkout_glitches = {sum(item['glitches'] for item in found)}")
     print(f"ready_edge_min = {min(item['ready_edge'] for item in found)}")
     print(f"ready_edge_max = {max(item['ready_edge'] for item in found)}")
+    print(f"trimmed_code = {code}")
     print(f"gate_disturbance_mv = {max(item['gate'] for item in found) * 1e3:.5f}")
 
 

@@ -171,7 +171,7 @@ R17 comes from the clean-clone CI run of the revised design.
        sample 14 at ss_cold started with GATE 0.22 V above its level, and no OSC edge came
        in the 80 us run.
      - Blocks the trim rows; reads as a dead oscillator
-     - None in the circuit, which starts normally from its solved operating point. Every
-       bench that reads a transient must refuse a run whose operating point came from the
-       fallback, as the jitter bench does. Open.
-     - trim bench at ss_cold, sample 14; the run log's operating-point notes.
+     - None in the circuit, which starts normally from its solved operating point. The
+       macro benches seed the operating point with a nodeset on IBIAS, and every bench that
+       reads a transient refuses a run whose operating point came from the fallback.
+     - trim bench at ss_cold with its samples; tests of the run log check.

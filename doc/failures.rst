@@ -613,12 +613,14 @@ value 2 us after EN rose, against 0.13 mV without the hold, and 0.15 mV was stil
 25 us. The period came out 0.5% long and crept back by 0.3% over 20 us (0.807 against
 0.809 MHz), and at tt the frequency fell by 0.05%.
 
-Fix: none in the circuit. The jitter bench already refuses a run whose operating point
-came from the transient fallback, and every other bench that reads a transient needs the
-same check, because such a run can read as a dead oscillator (design review, R17). A
-nodeset of 0.69 V on IBIAS in the trim deck let all 100 ss_cold seeds and 20 seeds each at
-tt and ff_hot converge, each to its own GATE level (0.687 to 1.087 V). It only moves the
-solver's path, so the check is still needed.
+Fix: none in the circuit. A nodeset of 0.69 V on IBIAS in the trim deck let all 100
+ss_cold seeds and 20 seeds each at tt and ff_hot converge, each to its own GATE level
+(0.687 to 1.087 V), so the top, wake, disable, trim and drift benches now carry it. It only
+moves the solver's path, so every post that reads one of those transients, and the runner
+of the command benches, now refuses a run whose log shows the transient fallback, as the
+jitter bench already did. Such a run fails with that reason instead of reading as a dead
+oscillator (design review, R17). The jitter deck keeps no nodeset: with it the noise
+operating point at ss_cold converged on the comparator's tripped branch.
 
 Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an off NMOS
 with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,

@@ -76,7 +76,8 @@ def test_short_point_fails_clearly():
         read_point(CASES / "jitter_point_short.txt", ["ramp_capacitance", "noise_level"])
 
 
-def run_post(folder):
+def run_post(folder, log="Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"):
+    (folder / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
     return subprocess.run([sys.executable, "benches/jitter_post.py"], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -102,6 +103,15 @@ def test_post_script_refuses_tripped_point(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "tripped" in done.stderr
+
+
+def test_post_script_refuses_the_transient_fallback(tmp_path):
+    shutil.copy(CASES / "jitter_point_good.txt", tmp_path / "jitter_point.txt")
+    shutil.copy(CASES / "jitter_comparator_pole.txt", tmp_path / "jitter_comparator.txt")
+    shutil.copy(CASES / "jitter_ramp_white.txt", tmp_path / "jitter_ramp.txt")
+    done = run_post(tmp_path, log="Warning: source stepping failed\nNote: Transient op started\n")
+    assert done.returncode != 0
+    assert "transient fallback" in done.stderr
 
 
 def test_post_script_fails_without_spectra(tmp_path):
