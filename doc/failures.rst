@@ -421,6 +421,21 @@ The ss_cold period also rises 2% from 1.2 to 1.08 V. The ratio of ff_hot to ss_c
 come under 1.5625, and the block bench gives 1.560 before the top bench's extra 1% at
 ss_cold.
 
+The trim rows at the extreme corners follow from the same spread. Over the 20 samples a
+corner of the clean-clone CI run of 25 December 2026 (schematic blocks, extracted array,
+before trim), code 63 averages 0.9999 MHz at ss_cold and code 0 averages 0.9710 MHz at
+ff_hot, each with a sigma near 2%. Meeting trim_reach_high at ss_cold needs a mean of
+0.99 / (1 - 3 x 0.0198) = 1.053 MHz there, and trim_reach_low at ff_hot a mean of
+1.01 / (1 + 3 x 0.0180) = 0.958 MHz. Their ratio must therefore be at least 1.099, against
+1.030 today. With code 32 at 0.8106 and 1.2845 MHz (ratio 1.585), that takes a trim span
+(code 63 over code 0) about 6.7% wider than today's 1.614 to 1.657. A wider span needs a
+smaller base group, about 89 units instead of 95, and every step grows by 95/89, which
+takes today's largest step of 1.161% to about 1.24%, above the 1.2% of trim_step. The reach
+rows and trim_error at ss_cold are therefore out of reach while the ff_hot to ss_cold ratio
+stays near 1.56, and they close only with frequency_corners. The attempts at that ratio are
+the ones above: the unit-finger pairs, the 80/20 um diode, the 10 um2 input device and the
+lift diode (comparator page).
+
 Trim steps above 1.2% at the carries
 ------------------------------------
 
