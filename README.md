@@ -132,8 +132,8 @@ project does not provide `signoff`; it judges the design against the locked limi
 a last line of SIGNOFF PASS means the macro is signed off. SIGNOFF OPEN means every failing
 item is listed in `signoff/pending`.
 
-Run the whole macro at the typical corner, printing its frequency and current within about
-three minutes, with a progress line for each simulated microsecond:
+Run the whole macro at the typical corner, printing its frequency and current in about
+four minutes of CPU, with a progress line for each simulated microsecond:
 
     make top
 
