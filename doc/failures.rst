@@ -635,7 +635,12 @@ moves the solver's path, so every post that reads one of those transients, and t
 of the command benches, now refuses a run whose log shows the transient fallback, as the
 jitter bench already did. Such a run fails with that reason instead of reading as a dead
 oscillator (design review, R17). The jitter deck keeps no nodeset: with it the noise
-operating point at ss_cold converged on the comparator's tripped branch.
+operating point at ss_cold converged on the comparator's tripped branch. With the nodeset,
+``signoff sim signoff/klatick.toml trim --corner ss_cold --samples 15`` solved every
+operating point by dynamic gmin stepping, and sample 14 ran its whole search: 0.6069 MHz at
+code 0, 1.0026 MHz at code 63, a trimmed error of 0.26% and a largest bounding step of
+1.122%. The 15 samples' largest steps lie from 1.086 to 1.162%, and the other samples'
+figures agree with the clean-clone CI run within 0.001 MHz and 0.001%.
 
 Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an off NMOS
 with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,
