@@ -6,11 +6,17 @@ Trim DAC output current against code
 
 .param vdd=1.2
 
-* Tighten reltol to 1e-5, for a fifth more iterations. At 3e-4 code 0 read 28 pA apart in the
-* two passes and I(1) - I(0) came out 2.5% high, as large as the unit sigma being measured.
-* Set the node shunt here too, so both configurations solve the array alike: without it the
-* sweep takes twice the iterations, most of them on the switch drivers' stack nodes.
-.option reltol=1e-5 rshunt=1e12 klu
+* Tighten reltol to 1e-6. At 3e-4 code 0 read 28 pA apart in the two passes and I(1) - I(0)
+* came out 2.5% high, as large as the unit sigma being measured. At 1e-5 one code still read
+* 4.6 pA from a run at 1e-7, and 1e-6 holds every code within 2 pA for 1% more iterations.
+* Raise the node shunt to 1e18 ohm, over the configuration's 1 TOhm. Every device on GATE has an
+* internal gate node at GATE's voltage, and their shunts drew about 0.24 nA from the 25 nA
+* diode, which raised every DAC current by 1%.
+* Use the sparse solver. Solving one code again and again from its own solution, KLU moved
+* GATE by 1.5 uV (5 pA) and sparse by 0.3 uV.
+* Go straight to gmin stepping for the first operating point, since the direct attempt fails on
+* the kit buffers after 100 iterations.
+.option reltol=1e-6 rshunt=1e18 sparse noopiter
 
 * supply
 VDD VDD 0 {vdd}
@@ -43,14 +49,44 @@ XB5 TRIM5 TRIM5_IN VDD 0 sg13g2_buf_1
 XSW VDD 0 ENABLE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DIODE SRC_BASE SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 GATE trim_switches
 XARRAY VDD GATE DIODE DAC_OUT SRC_BASE SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 trim_array
 
+* Give each stack node of the switch drivers 0.5 GOhm to VSS. When a bit turns off, its two
+* stack nodes float up on picoampere leakage, and Newton climbs that exponential at about one
+* thermal voltage an iteration. On one sample at tt, ss_cold and ff_hot the sweep took 2900 to
+* 5300 iterations with the shunts and 6600 to 13200 without. Their 1.5 nA pulls an off driver
+* output down by 25 uV, which moves GATE by 0.2 uV. 1 GOhm took more iterations at ss_cold and
+* ff_hot.
+RSTACK0A XSW.STACK0A 0 500meg
+RSTACK0B XSW.STACK0B 0 500meg
+RSTACK1A XSW.STACK1A 0 500meg
+RSTACK1B XSW.STACK1B 0 500meg
+RSTACK2A XSW.STACK2A 0 500meg
+RSTACK2B XSW.STACK2B 0 500meg
+RSTACK3A XSW.STACK3A 0 500meg
+RSTACK3B XSW.STACK3B 0 500meg
+RSTACK4A XSW.STACK4A 0 500meg
+RSTACK4B XSW.STACK4B 0 500meg
+RSTACK5A XSW.STACK5A 0 500meg
+RSTACK5B XSW.STACK5B 0 500meg
+
 .control
 * Sweep the codes up and then down, each point from the previous solution
 dc vsweep 0 127 1
+rusage totiter
 set sweep_plot = $curplot
 let currents = i(vout)
 let gates = v(gate)
 let reference = gates[0]
 echo reference $&reference > dac_codes.txt
+
+* Check that every shunt sits on a stack node
+* With all bits off at code 0 each stack node floats well above VSS, and a shunt whose node
+* has been renamed in the switch subcircuit would hang on a node of its own at 0 V.
+foreach node xsw.stack0a xsw.stack0b xsw.stack1a xsw.stack1b xsw.stack2a xsw.stack2b xsw.stack3a xsw.stack3b xsw.stack4a xsw.stack4b xsw.stack5a xsw.stack5b
+  let level = v($node)[0]
+  if level lt 0.1
+    echo error $node reads $&level V at code 0 and is no stack node of the switch drivers >> dac_codes.txt
+  end
+end
 
 * Check every point against the fresh code-0 GATE
 * The first point is solved from scratch. GATE is held by the diode and moves by tens of

@@ -45,6 +45,10 @@ def read_codes(path):
         if not words or words[0].startswith("#"):
             continue
 
+        # Stop on a fault the deck found
+        if words[0] == "error":
+            raise DacDataError(f"{path}:{number}: the DAC bench found a fault: {' '.join(words[1:])}")
+
         # Take the fresh code-0 GATE
         if words[0] == "reference":
             if len(words) != 2 or reference is not None:

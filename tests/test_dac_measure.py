@@ -104,6 +104,25 @@ def test_listing_without_reference_fails(tmp_path):
         read_codes(path)
 
 
+@pytest.mark.parametrize("line", [2, 40])
+def test_fault_reported_by_the_deck_fails(tmp_path, line):
+    path = solved("dac_worst_up.txt", tmp_path)
+    lines = path.read_text().splitlines()
+    lines.insert(line, "error xsw.stack3a reads 0 V at code 0, so its shunt is not on a switch stack node")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DacDataError, match=f":{line + 1}: the DAC bench found a fault: xsw.stack3a reads 0 V"):
+        read_codes(path)
+
+
+def test_post_script_fails_on_deck_fault(tmp_path):
+    path = solved("dac_worst_down.txt", tmp_path)
+    path.write_text(path.read_text() + "error xsw.stack0b reads 0 V at code 0\n")
+    path.rename(tmp_path / "dac_codes.txt")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "found a fault: xsw.stack0b reads 0 V" in done.stderr
+
+
 def test_listing_without_gates_fails():
     with pytest.raises(DacDataError, match=re.escape("expected 'up|down CODE CURRENT GATE")):
         read_codes(CASES / "dac_worst_up.txt")
