@@ -7,8 +7,9 @@ Trim DAC output current against code
 .param vdd=1.2
 
 * Tighten reltol to 1e-6. At 3e-4 code 0 read 28 pA apart in the two passes and I(1) - I(0)
-* came out 2.5% high, as large as the unit sigma being measured. At 1e-5 one code still read
-* 4.6 pA from a run at 1e-7, and 1e-6 holds every code within 2 pA for 1% more iterations.
+* came out 2.5% high, as large as the unit sigma being measured. At 1e-5, with stack shunts of
+* 1 GOhm, one code still read 4.6 pA from a run at 1e-7, and at 1e-6 none read more than 1.8 pA
+* for 1% more iterations.
 * Raise the node shunt to 1e18 ohm, over the configuration's 1 TOhm. Every device on GATE has an
 * internal gate node at GATE's voltage, and their shunts drew about 0.24 nA from the 25 nA
 * diode, which raised every DAC current by 1%.

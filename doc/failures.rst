@@ -541,3 +541,43 @@ The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of th
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
 extracted and a sixth of every device load in its shorted dummies. The budget needs either
 a period near 3 s or a trim bench that proves its rows in about 8 periods.
+
+Node shunt on GATE
+------------------
+
+The 1 TOhm node shunt that the dac deck set, as the macro configuration does for every bench,
+lands on every internal node of every device, among them the internal gate node of each of
+the 270 or so devices on GATE. Together they drew about 0.24 nA from the 25 nA diode, so GATE
+sat 0.37 mV low and every DAC current read 1% high (code 0 at 92.40 nA against 91.51 nA on
+the first tt sample). DNL and the unit sigma are ratios and barely moved, but lsb_na read 1%
+high.
+
+Fix: the dac deck raises the shunt to 1e18 ohm. The macro configuration still sets 1 TOhm, so
+the other benches see the same extra 0.24 nA on GATE.
+
+DAC sweep stalled on floating stack nodes
+-----------------------------------------
+
+The chained sweep took 9000 iterations at tt and 12000 at ff_hot, 23 s a run. When a bit
+turns off, its driver's two stack nodes float up on picoampere leakage, and PSP, which limits
+no junction voltage, lets Newton climb that exponential at about one thermal voltage an
+iteration. Steps that took more than 50 iterations were solved again from scratch by ngspice.
+
+Fix: the dac deck puts 0.5 GOhm from each stack node to VSS, solves with the sparse solver at
+reltol 1e-6 and takes the first operating point by gmin stepping. A sweep then takes 2900 to
+5300 iterations, 9 s at tt against 23 s side by side. Every code stays within 4.5 pA of a tight
+run of the same netlist, most within 1 pA. The shunts sit on nodes inside the switch
+subcircuit, so the deck checks at code 0 that each of them floats above 0.1 V and fails the
+run otherwise.
+
+DAC currents depend on the pivot order
+--------------------------------------
+
+GATE is held by only 0.7 uS, and ngspice solves for the node voltages rather than their
+updates, so the linear solver's roundoff settles into GATE as an offset that depends on the
+pivot order. The same circuit read GATE up to 14 uV apart under KLU and the sparse solver, and
+5 uV apart when resistors that carry nothing were added. This is 20 pA at full scale and up to
+0.02 LSB on one step, and the largest DNL of one sample read 0.078 to 0.091 LSB in tight runs
+that differed only in solver and structure. This is not mended. dnl_lsb figures closer than
+about 0.005 LSB are not distinct, and the dac deck uses the sparse solver, which repeats a
+solution within 0.3 uV where KLU scatters by 1.5 uV.

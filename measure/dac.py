@@ -33,7 +33,10 @@ def _number(text, path, number, line):
 
 
 def read_codes(path):
-    """Return the Listing of a 'reference GATE' line and 'up|down CODE AMPS GATE SOLVE' lines."""
+    """Return the Listing of a 'reference GATE' line and 'up|down CODE AMPS GATE SOLVE' lines.
+
+    An 'error ...' line, written by the deck when it finds a fault, fails the listing.
+    """
     path = Path(path)
     if not path.is_file():
         raise DacDataError(f"{path}: no such file, so the DAC bench wrote no code listing")
