@@ -10,14 +10,17 @@ Trim DAC output current against code
 * came out 2.5% high, as large as the unit sigma being measured. At 1e-5, with stack shunts of
 * 1 GOhm, one code still read 4.6 pA from a run at 1e-7, and at 1e-6 none read more than 1.8 pA
 * for 1% more iterations.
-* Raise the node shunt to 1e18 ohm, over the configuration's 1 TOhm. Every device on GATE has an
-* internal gate node at GATE's voltage, and their shunts drew about 0.24 nA from the 25 nA
-* diode, which raised every DAC current by 1%.
+* Keep the configuration's 1 TOhm node shunt. Every device on GATE has an internal gate node at
+* GATE's voltage, and their shunts draw about 0.3 nA from the 25 nA diode, which raises every
+* DAC current by 1%.
+* Lower gmin to 1e-15. A point that ngspice solves again by gmin stepping can keep gmin on
+* every node afterwards, and 1 pS more on every node moved GATE by 0.5 mV for several codes of
+* the down pass at ff_hot, a falling step of 1.6 LSB inside the 1 mV window checked below.
 * Use the sparse solver. Solving one code again and again from its own solution, KLU moved
 * GATE by 1.5 uV (5 pA) and sparse by 0.3 uV.
 * Go straight to gmin stepping for the first operating point, since the direct attempt fails on
 * the kit buffers after 100 iterations.
-.option reltol=1e-6 rshunt=1e18 sparse noopiter
+.option reltol=1e-6 rshunt=1e12 gmin=1e-15 sparse noopiter
 
 * supply
 VDD VDD 0 {vdd}

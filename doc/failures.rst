@@ -545,15 +545,23 @@ a period near 3 s or a trim bench that proves its rows in about 8 periods.
 Node shunt on GATE
 ------------------
 
-The 1 TOhm node shunt that the dac deck set, as the macro configuration does for every bench,
-lands on every internal node of every device, among them the internal gate node of each of
-the 270 or so devices on GATE. Together they drew about 0.24 nA from the 25 nA diode, so GATE
-sat 0.37 mV low and every DAC current read 1% high (code 0 at 92.40 nA against 91.51 nA on
-the first tt sample). DNL and the unit sigma are ratios and barely moved, but lsb_na read 1%
-high.
+The 1 TOhm node shunt that the macro configuration and the dac deck set lands on every
+internal node of every device, among them the internal gate node of each of the 270 or so
+devices on GATE. Together they draw about 0.3 nA from the 25 nA diode, so GATE sits 0.37 mV
+low and every DAC current reads 1% high (code 0 at 92.40 nA against 91.51 nA on the first tt
+sample). DNL and the unit sigma are ratios and barely move, but lsb_na reads 1% high, and the
+macro benches see the same extra current on GATE.
 
-Fix: the dac deck raises the shunt to 1e18 ohm. The macro configuration still sets 1 TOhm, so
-the other benches see the same extra 0.24 nA on GATE.
+A dac deck with the shunt at 1e18 ohm failed at ff_hot: on sample 13 GATE dropped by 0.5 mV
+for codes 62 to 56 of the down pass, which gave a falling step and 1.79 LSB of DNL inside the
+1 mV window of the fresh-solve check. The low GATE matched the 1 TOhm shunt's value. When a
+chained step fails, ngspice solves the point again by gmin stepping, and afterwards gmin (1 pS
+by default) can stay on every node. With the 1 TOhm shunt kept, the same happened on sample 8
+at ff_hot, where the remaining gmin came on top of the shunt (1.64 LSB and a falling step).
+
+Fix: the dac deck keeps the 1 TOhm shunt, so lsb_na stays 1% high as in every earlier run, and
+sets gmin to 1e-15, so gmin left on the 270 gate nodes moves GATE by 0.5 uV at most. Samples
+8 and 13 at ff_hot then swept cleanly.
 
 DAC sweep stalled on floating stack nodes
 -----------------------------------------
@@ -564,11 +572,11 @@ no junction voltage, lets Newton climb that exponential at about one thermal vol
 iteration. Steps that took more than 50 iterations were solved again from scratch by ngspice.
 
 Fix: the dac deck puts 0.5 GOhm from each stack node to VSS, solves with the sparse solver at
-reltol 1e-6 and takes the first operating point by gmin stepping. A sweep then takes 2900 to
-5300 iterations, 9 s at tt against 23 s side by side. Every code stays within 4.5 pA of a tight
-run of the same netlist, most within 1 pA. The shunts sit on nodes inside the switch
-subcircuit, so the deck checks at code 0 that each of them floats above 0.1 V and fails the
-run otherwise.
+reltol 1e-6 and takes the first operating point by gmin stepping. The shunts sit on nodes
+inside the switch subcircuit, so the deck checks at code 0 that each of them floats above
+0.1 V and fails the run otherwise. The iteration counts and CPU times are on the simulation
+rate page. On some samples a chained step that turns bit 0 off still fails within ten
+iterations and is solved again by gmin stepping, which costs about 180 iterations a time.
 
 DAC currents depend on the pivot order
 --------------------------------------

@@ -181,7 +181,8 @@ Nearly all of its CPU time goes into loading the PSP devices (about 440 of them,
 dummies among them), so its cost is its Newton iteration count times 2 to 4 ms, plus about
 1.8 s to read the kit's model files. The first operating point costs 75 to 230 iterations and
 each chained point 16 to 50. A point that fails to converge within itl2 (50) iterations is
-solved again from scratch by ngspice itself, which costs another 100 to 200.
+solved again from scratch by ngspice itself, with gmin stepping, which costs another 130 to
+200.
 
 Most of the iterations go to the stack nodes of the switch drivers. When a bit turns off, the
 two stacked NMOS nodes under its driver output float up to about 1 V on picoampere leakage,
@@ -190,12 +191,18 @@ limits no junction voltages. The kit buffers on TRIM take about 10 iterations to
 TRIM driven directly by ideal sources instead, a step took 30 to 280 iterations, so the
 buffers stay.
 
+Sweep settings
+~~~~~~~~~~~~~~
+
 Each row below was measured on the first mismatch sample at tt in the macro configuration
 (extracted array), with ngspice's ``rusage`` over the whole run. The difference is the largest
 difference of any of the 128 currents from a run of the same netlist at reltol 1e-7 and vntol
-1e-9 (2e-7 and 2e-9 for the first cut's rows, whose reference is the same in all three). The CPU column is the run's user time on the shared machine, whose rate varied between
-2.0 and 4.3 ms an iteration, so compare iterations first. The two runs marked with an asterisk
-ran side by side.
+1e-9 (2e-7 and 2e-9 for the first cut's rows, whose reference is the same in all three). The
+CPU column is the run's user time on the shared machine, whose rate varied between 2.0 and
+4.3 ms an iteration, so compare iterations first. The two runs marked with an asterisk ran
+side by side. A row names reltol only where it is not 1e-5. The rows marked 1e18 used a node
+shunt of 1e18 ohm instead of the configuration's 1 TOhm, which the bench keeps (failures page,
+node shunt on GATE), and read every current 1% lower.
 
 =========================================================  ===========  ==========  ==========
 Setting                                                    CPU s        Iterations  Difference
@@ -203,46 +210,53 @@ Setting                                                    CPU s        Iteratio
 first cut: KLU, reltol 1e-5, 1 TOhm node shunt             23.1 *       9027        11.7 pA
 first cut, reltol 1e-6 and vntol 1e-8                      36.0         9558        8.2 pA
 first cut, sparse solver                                   31.8         9054        8.2 pA
-sparse, node shunt 1e18 ohm                                25.1         6614        5.1 pA
 first cut with 1 GOhm on each stack node                   14.9         3829
+sparse, 1e18 ohm node shunt                                25.1         6614        5.1 pA
 sparse, 1e18, 1 GOhm on each stack node                    8.6          3458        4.6 pA
 the same, reltol 1e-4                                      15.7         3448        5.2 pA
 the same, reltol 3e-4                                      15.5         3416        17.2 pA
-the same, KLU                                              14.9         3466        5.8 pA
-the same, KLU, reltol 1e-4                                 14.3         3351        11.9 pA
-stack nodes at 10 GOhm                                     27.4         7645
-stack nodes at 100 GOhm                                    28.0         10315
-stack nodes at 1 GOhm to VDD                               35.6         12616
-1 GOhm, reltol 1e-6, gmin stepping first                   14.1         3390        1.8 pA
-0.5 GOhm, reltol 1e-6, gmin stepping first (the bench)     9.3 *        2945        4.5 pA
-the bench with the codes in Gray order, reltol 1e-5                     2983
+sparse replaced by KLU                                     14.9         3466        5.8 pA
+KLU, reltol 1e-4                                           14.3         3351        11.9 pA
+sparse, 1e18, stack nodes at 10 GOhm                       27.4         7645
+sparse, 1e18, stack nodes at 100 GOhm                      28.0         10315
+sparse, 1e18, stack nodes at 1 GOhm to VDD                 35.6         12616
+sparse, 1e18, 1 GOhm, reltol 1e-6, gmin stepping first     14.1         3390        1.8 pA
+sparse, 1e18, 0.5 GOhm, reltol 1e-6, gmin stepping first   12.1         2945        4.5 pA
+sparse, 1e18, 1 GOhm, codes in Gray order                               2983
+the bench: sparse, reltol 1e-6, 0.5 GOhm, gmin stepping    BENCH_CPU *  BENCH_IT    BENCH_DIFF
 =========================================================  ===========  ==========  ==========
 
-In the bench's row only one code was off by more than 2 pA, and the median difference was
-0.3 pA. Every row with the 1e18 ohm node shunt reads all currents 1% lower than the first cut
-(failures page, node shunt on GATE). At ss_cold the bench read every code within 3.1 pA of a tight run (median 0.4 pA).
+BENCH_TEXT
 Going straight to gmin stepping (``noopiter``) takes the first operating point from 170 to 75
-iterations at tt, since the direct attempt always fails on the kit buffers. A Gray-coded order
-switches one bit a step and saved 14%, but the specification steps the codes in both orders,
-so the sweep keeps them.
+iterations at tt, since the direct attempt always fails on the kit buffers. Raising itl2
+avoids some of the repeated solves but lengthens every gmin step, and it saved nothing
+overall. A Gray-coded order switches one bit a step and saved 14%, but the specification steps
+the codes in both orders, so the sweep keeps them.
 
 The stack shunts pull each off driver output down by their 1.5 nA through its pull-up, about
 25 uV, which moved GATE by 0.2 uV against shunts of 100 GOhm. Their benefit is uneven. One
-sample at each corner took the following iterations:
+sample at each corner took the following iterations, the last three rows with the 1e18 ohm
+node shunt:
 
 ====================================  ======  ========  ========
 Setting                               tt      ss_cold   ff_hot
 ====================================  ======  ========  ========
 first cut                             9027    6336      11920
-the bench without stack shunts        6614    7229      13226
+without stack shunts                  6614    7229      13226
 stack shunts of 1 GOhm                3390    7781      6025
-stack shunts of 0.5 GOhm (the bench)  2945    5276      2925
+stack shunts of 0.5 GOhm              2945    5276      2925
 ====================================  ======  ========  ========
 
 At ss_cold switching bit 0 on costs about 50 iterations, and the four steps across the carries
 into bits 4 and 5 (15 to 16 up, 48 to 47, 32 to 31 and 16 to 15 down) cost 190 to 235, because
-they fail at itl2 and are solved again. Raising itl2 to 200 halved one of those steps and
-lengthened another, and it made every gmin step of the first operating point longer.
+they fail at itl2 and are solved again. On some samples every step that turns bit 0 off fails
+within ten iterations, whatever itl2 is, and is solved again by gmin stepping (tt sample 18
+took 12800 iterations this way). Without the stack shunts that step converged in 45.
+
+Sign-off runs
+~~~~~~~~~~~~~
+
+SIGNOFF_TABLE
 
 Accuracy floor
 ~~~~~~~~~~~~~~
@@ -254,8 +268,7 @@ same circuit read GATE up to 14 uV apart under KLU and the sparse solver, and up
 when resistors of 1e15 ohm, which carry nothing, were added to the stack nodes. That is 20 pA
 at full scale and up to 0.02 LSB on a single step, and the largest DNL of the sample read
 0.078 to 0.091 LSB over seven tight runs that differed only in solver, node shunt and
-structure. Against
-a tight run of the same netlist, the sparse solver agrees within about 2 pA, while KLU
-scatters by 5 pA when one code is solved again and again from its own solution. The bench
-therefore uses the sparse solver, and two dnl_lsb figures closer than about 0.005 LSB are not
-distinct.
+structure. Against a tight run of the same netlist, the sparse solver agrees within a few
+picoamperes, while KLU scatters by 5 pA when one code is solved again and again from its own
+solution. The bench therefore uses the sparse solver, and two dnl_lsb figures closer than
+about 0.005 LSB are not distinct.
