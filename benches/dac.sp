@@ -55,10 +55,10 @@ XARRAY VDD GATE DIODE DAC_OUT SRC_BASE SRC0 SRC1 SRC2 SRC3 SRC4 SRC5 trim_array
 
 * Give each stack node of the switch drivers 0.5 GOhm to VSS. When a bit turns off, its two
 * stack nodes float up on picoampere leakage, and Newton climbs that exponential at about one
-* thermal voltage an iteration. On one sample at tt, ss_cold and ff_hot the sweep took 2900 to
-* 5300 iterations with the shunts and 6600 to 13200 without. Their 1.5 nA pulls an off driver
-* output down by 25 uV, which moves GATE by 0.2 uV. 1 GOhm took more iterations at ss_cold and
-* ff_hot.
+* thermal voltage an iteration. On one sample at tt, ss_cold and ff_hot, with no node shunt, the
+* sweep took 2900 to 5300 iterations with these shunts and 6600 to 13200 without. Their 1.5 nA
+* pulls an off driver output down by 25 uV, which moves GATE by 0.2 uV. 1 GOhm took more
+* iterations at ss_cold and ff_hot.
 RSTACK0A XSW.STACK0A 0 500meg
 RSTACK0B XSW.STACK0B 0 500meg
 RSTACK1A XSW.STACK1A 0 500meg

@@ -207,7 +207,7 @@ node shunt on GATE), and read every current 1% lower.
 =========================================================  ===========  ==========  ==========
 Setting                                                    CPU s        Iterations  Difference
 =========================================================  ===========  ==========  ==========
-first cut: KLU, reltol 1e-5, 1 TOhm node shunt             23.1 *       9027        11.7 pA
+first cut: KLU, 1 TOhm node shunt                          23.1 *       9027        11.7 pA
 first cut, reltol 1e-6 and vntol 1e-8                      36.0         9558        8.2 pA
 first cut, sparse solver                                   31.8         9054        8.2 pA
 first cut with 1 GOhm on each stack node                   14.9         3829
@@ -221,12 +221,15 @@ sparse, 1e18, stack nodes at 10 GOhm                       27.4         7645
 sparse, 1e18, stack nodes at 100 GOhm                      28.0         10315
 sparse, 1e18, stack nodes at 1 GOhm to VDD                 35.6         12616
 sparse, 1e18, 1 GOhm, reltol 1e-6, gmin stepping first     14.1         3390        1.8 pA
-sparse, 1e18, 0.5 GOhm, reltol 1e-6, gmin stepping first   12.1         2945        4.5 pA
+sparse, 1e18, 0.5 GOhm, reltol 1e-6, gmin stepping first   9.3 *        2945        4.5 pA
 sparse, 1e18, 1 GOhm, codes in Gray order                               2983
-the bench: sparse, reltol 1e-6, 0.5 GOhm, gmin stepping    BENCH_CPU *  BENCH_IT    BENCH_DIFF
+the bench: as above with 1 TOhm and gmin 1e-15                          2939
 =========================================================  ===========  ==========  ==========
 
-BENCH_TEXT
+In the row with 0.5 GOhm only one code was off by more than 2 pA, and the median difference
+was 0.3 pA. At ss_cold the same settings read every code within 3.1 pA of a tight run (median
+0.4 pA). The bench's own row keeps the configuration's node shunt and sets gmin to 1e-15
+(failures page, node shunt on GATE), and it was not run against a tight run of its own.
 Going straight to gmin stepping (``noopiter``) takes the first operating point from 170 to 75
 iterations at tt, since the direct attempt always fails on the kit buffers. Raising itl2
 avoids some of the repeated solves but lengthens every gmin step, and it saved nothing
@@ -256,7 +259,25 @@ took 12800 iterations this way). Without the stack shunts that step converged in
 Sign-off runs
 ~~~~~~~~~~~~~
 
-SIGNOFF_TABLE
+The bench's 30-sample runs (``signoff sim ... dac --samples 30 -j 2``), with the CPU time of
+the whole run (user and system, signoff and the post script included) divided by the runs:
+
+======================  ==========  ======================  ========  ==========  ============
+Run                     CPU s       Iterations              dnl_lsb   Unit sigma  Fresh solves
+                        a run       mean (median, largest)  worst
+======================  ==========  ======================  ========  ==========  ============
+macro, tt               8.0         3202 (2639, 13251)      0.258     1.83%       0
+macro, ss_cold          16.2        7006 (5622, 15628)      0.292     1.99%       0
+macro, ff_hot           9.3         3644 (2917, 12956)      0.228     1.65%       0
+array alone, tt         10.7        3192 (2626, 13294)      0.257     1.83%       0
+======================  ==========  ======================  ========  ==========  ============
+
+The unit sigma is judged at tt only. The first cut took 22 to 33 s a run in the clean-clone CI
+run. The macro configuration's 90 runs now take about 17 core-minutes instead of 49.5, and the
+array's 30 about 5 instead of 12.3. At
+ss_cold about 16 steps a run fail and are solved again by gmin stepping, which is half of that
+corner's iterations, and a sample whose bit 0 steps fail costs four times the median at every
+corner. The budget of about 16 core-minutes for both configurations is not met yet.
 
 Accuracy floor
 ~~~~~~~~~~~~~~
@@ -267,8 +288,8 @@ of the linear solve settles into GATE as a fixed offset that depends on the pivo
 same circuit read GATE up to 14 uV apart under KLU and the sparse solver, and up to 5 uV apart
 when resistors of 1e15 ohm, which carry nothing, were added to the stack nodes. That is 20 pA
 at full scale and up to 0.02 LSB on a single step, and the largest DNL of the sample read
-0.078 to 0.091 LSB over seven tight runs that differed only in solver, node shunt and
-structure. Against a tight run of the same netlist, the sparse solver agrees within a few
+0.067 to 0.091 LSB over eight tight runs that differed only in solver, node shunt and
+structure (0.074 in the bench and 0.091 in the first cut). Against a tight run of the same netlist, the sparse solver agrees within a few
 picoamperes, while KLU scatters by 5 pA when one code is solved again and again from its own
 solution. The bench therefore uses the sparse solver, and two dnl_lsb figures closer than
 about 0.005 LSB are not distinct.
