@@ -223,13 +223,15 @@ sparse, 1e18, stack nodes at 1 GOhm to VDD                 35.6         12616
 sparse, 1e18, 1 GOhm, reltol 1e-6, gmin stepping first     14.1         3390        1.8 pA
 sparse, 1e18, 0.5 GOhm, reltol 1e-6, gmin stepping first   9.3 *        2945        4.5 pA
 sparse, 1e18, 1 GOhm, codes in Gray order                               2983
-the bench: as above with 1 TOhm and gmin 1e-15                          2939
+the bench: as above with 1 TOhm and gmin 1e-15             8.6          2939        1.1 pA
 =========================================================  ===========  ==========  ==========
 
 In the row with 0.5 GOhm only one code was off by more than 2 pA, and the median difference
 was 0.3 pA. At ss_cold the same settings read every code within 3.1 pA of a tight run (median
 0.4 pA). The bench's own row keeps the configuration's node shunt and sets gmin to 1e-15
-(failures page, node shunt on GATE), and it was not run against a tight run of its own.
+(failures page, node shunt on GATE). Against its own tight run its median difference was
+0.26 pA, and it read dnl_lsb 0.07401 against 0.07376 and lsb_na 0.98360 against 0.98426 nA.
+Note that the bench's code listing carries six significant digits, 1 pA at full scale.
 Going straight to gmin stepping (``noopiter``) takes the first operating point from 170 to 75
 iterations at tt, since the direct attempt always fails on the kit buffers. Raising itl2
 avoids some of the repeated solves but lengthens every gmin step, and it saved nothing
