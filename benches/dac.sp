@@ -10,9 +10,9 @@ Trim DAC output current against code
 * came out 2.5% high, as large as the unit sigma being measured. At 1e-5, with stack shunts of
 * 1 GOhm, one code still read 4.6 pA from a run at 1e-7, and at 1e-6 none read more than 1.8 pA
 * for 1% more iterations.
-* Keep the configuration's 1 TOhm node shunt. Every device on GATE has an internal gate node at
-* GATE's voltage, and their shunts draw about 0.3 nA from the 25 nA diode, which raises every
-* DAC current by 1%.
+* Keep the configuration's 1 TOhm node shunt, so that lsb_na reads as in earlier runs. Note that
+* it draws about 0.3 nA from the 25 nA diode through the internal gate nodes of the devices on
+* GATE, which raises every DAC current by 1%.
 * Lower gmin to 1e-15. A point that ngspice solves again by gmin stepping can keep gmin on
 * every node afterwards, and 1 pS more on every node moved GATE by 0.5 mV for several codes of
 * the down pass at ff_hot, a falling step of 1.6 LSB inside the 1 mV window checked below.
