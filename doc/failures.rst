@@ -646,3 +646,51 @@ Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an of
 with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,
 1.32 V and 70 C, about 2% of the code-32 DAC current at ff_hot, which lowers the frequency
 there. It is unchanged.
+
+Node shunt on GATE
+------------------
+
+The 1 TOhm node shunt that the macro configuration and the dac deck set lands on every
+internal node of every device, among them the internal gate node of each of the 270 or so
+devices on GATE. Together they draw about 0.3 nA from the 25 nA diode, so GATE sits 0.37 mV
+low and every DAC current reads 1% high (code 0 at 92.40 nA against 91.51 nA on the first tt
+sample). DNL and the unit sigma are ratios and barely move, but lsb_na reads 1% high, and the
+macro benches see the same extra current on GATE.
+
+A dac deck with the shunt at 1e18 ohm failed at ff_hot: on sample 13 GATE dropped by 0.5 mV
+for codes 62 to 56 of the down pass, which gave a falling step and 1.79 LSB of DNL inside the
+1 mV window of the fresh-solve check. The low GATE matched the 1 TOhm shunt's value. When a
+chained step fails, ngspice solves the point again by gmin stepping, and afterwards gmin (1 pS
+by default) can stay on every node. With the 1 TOhm shunt kept, the same happened on sample 8
+at ff_hot, where the remaining gmin came on top of the shunt (1.64 LSB and a falling step).
+
+Fix: the dac deck keeps the 1 TOhm shunt, so lsb_na stays 1% high as in every earlier run, and
+sets gmin to 1e-15, so gmin left on the 270 gate nodes moves GATE by 0.5 uV at most. Samples
+8 and 13 at ff_hot then swept cleanly.
+
+DAC sweep stalled on floating stack nodes
+-----------------------------------------
+
+The chained sweep took 9000 iterations at tt and 12000 at ff_hot, 23 s a run. When a bit
+turns off, its driver's two stack nodes float up on picoampere leakage, and PSP, which limits
+no junction voltage, lets Newton climb that exponential at about one thermal voltage an
+iteration. Steps that took more than 50 iterations were solved again from scratch by ngspice.
+
+Fix: the dac deck puts 0.5 GOhm from each stack node to VSS, solves with the sparse solver at
+reltol 1e-6 and takes the first operating point by gmin stepping. The shunts sit on nodes
+inside the switch subcircuit, so the deck checks at code 0 that each of them floats above
+0.1 V and fails the run otherwise. The iteration counts and CPU times are on the simulation
+rate page. On some samples a chained step that turns bit 0 off still fails within ten
+iterations and is solved again by gmin stepping, which costs about 180 iterations a time.
+
+DAC currents depend on the pivot order
+--------------------------------------
+
+GATE is held by only 0.7 uS, and ngspice solves for the node voltages rather than their
+updates, so the linear solver's roundoff settles into GATE as an offset that depends on the
+pivot order. The same circuit read GATE up to 14 uV apart under KLU and the sparse solver, and
+5 uV apart when resistors that carry nothing were added. This is 20 pA at full scale and up to
+0.02 LSB on one step, and the largest DNL of one sample read 0.078 to 0.091 LSB in tight runs
+that differed only in solver and structure. This is not mended. dnl_lsb figures closer than
+about 0.005 LSB are not distinct, and the dac deck uses the sparse solver, which repeats a
+solution within 0.3 uV where KLU scatters by 1.5 uV.
