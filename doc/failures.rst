@@ -694,3 +694,19 @@ pivot order. The same circuit read GATE up to 14 uV apart under KLU and the spar
 that differed only in solver and structure. This is not mended. dnl_lsb figures closer than
 about 0.005 LSB are not distinct, and the dac deck uses the sparse solver, which repeats a
 solution within 0.3 uV where KLU scatters by 1.5 uV.
+
+Node shunt raises the bias and the frequency
+--------------------------------------------
+
+The configuration's 1 TOhm shunt on every node also loads the 25 nA bias line: GATE and the
+internal gate nodes of the devices it drives draw about 0.3 nA through their shunts, so the
+mirrored currents, and with them the frequency, read high. Against the same top bench with
+the shunt at 1e14 Ohm (a copy of the configuration, not committed), code 32 ran 0.59% faster
+at tt (1.0448 against 1.0386 MHz) and 0.77% faster at ff_hot (1.2818 against 1.2719 MHz),
+and the disable bench at ff_hot read 9.41 against 8.83 nA (schematic blocks, extracted
+array, before trim). At 1e14 and at 1e13 Ohm the top bench's operating point at ss_cold
+failed every stepping method and the transient fallback as well, so the shunt stays at
+1 TOhm. Every figure in these documents therefore carries that bias: frequencies about
+0.6 to 0.8% and DAC currents about 1% high, the disabled current about 0.6 nA high. The
+floating nodes of the disabled state need a DC path of their own before the shunt can go.
+
