@@ -35,13 +35,12 @@ XMB2 TAP2 TOP2 TAP1 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMA3 TOP3 TOP3 VREF VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMB3 VREF TOP3 TAP2 VSS sg13_lv_nmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * wake-up start
-* Every node of the divider sits at VSS while disabled, and 9.7 nA takes about 1 us to charge
-* a TOP node. Until then the stack cannot pass the comparator's reference current, so VREF
-* rose to 1.1 V and the first period after wake-up ran 7.7% long at ff_hot. PULSE is high for
-* 45 to 100 ns after ENABLE rises and drives followers that lift the TOP nodes, and the step on
-* KICK puts about 0.2 pC on BASE. The followers' gates then rest at VSS, so they are cut off
-* and add no load. Capacitors on the TOP nodes did the same job but slowed the stages'
-* recovery from every discharge and lengthened the settled period by 1.5% at tt.
+* Every divider node sits at VSS while disabled, and 9.7 nA takes about 1 us to charge a TOP
+* node, so the stack could not pass the comparator's reference current and VREF rose to 1.1 V
+* during the first period. PULSE drives followers onto the TOP nodes for 45 to 100 ns after
+* ENABLE rises, and the step on KICK puts about 0.2 pC on BASE. Keep capacitance off the TOP
+* nodes, because it slows the stages' recovery from every discharge. 24 to 38 fF there
+* lengthened the settled period by 1.5% at tt.
 XMKP KICK ENABLE_B VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u          $ long, so KICK rises in 60 to 100 ns and sets the pulse width
 XMKN KICK ENABLE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCKICK BASE KICK cap_cmim w=11u l=11u                                                                         $ 0.18 pF, no leakage while enabled
@@ -50,7 +49,7 @@ XMPP2 PULSE ENABLE_B PULSE_S VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=
 XMPN1 PULSE KICK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMPN2 PULSE ENABLE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCPULSE_S PULSE_S VSS cparasitic c=0.5f                                                                       $ stack node, as in the power control
-XMF1 SUPPLY PULSE TOP1 VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u           $ gate below source when running, leaks about 1 pA
+XMF1 SUPPLY PULSE TOP1 VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u           $ gate at VSS below its source while running, so cut off
 XMF2 SUPPLY PULSE TOP2 VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMF3 SUPPLY PULSE TOP3 VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends divider_reference

@@ -126,3 +126,36 @@ The largest steps are at the carries (7 to 8, 15 to 16 and 31 to 32), where the 
 period after the change is 11% (ss_cold) to 19% (ff_hot) short. The first cut's comparator
 and divider give the same 1.38 to 1.45% at ss_cold in this deck, so the step does not come
 from these two blocks.
+
+Wake-up
+-------
+
+While the macro is disabled every node of the divider reference sits at VSS. The stage
+currents alone take about 1 us to charge the gates on the TOP nodes, and until then the
+stack cannot sink the comparator's reference current, so VREF would rise towards the
+supply and settle only during the first OSC period. A start circuit in the divider
+reference acts in the first 45 to 100 ns after ENABLE rises:
+
+* ``XMKP`` charges KICK slowly, and the step on KICK puts about 0.2 pC on BASE through the
+  0.18 pF capacitor ``XCKICK``, a large part of the charge that the diode's gate needs.
+* A NOR gate of ENABLE_B and KICK holds PULSE high until KICK passes its threshold, and
+  PULSE drives the followers ``XMF1`` to ``XMF3``, which lift TOP1 to TOP3.
+
+In normal operation the followers' gates rest at VSS, below their sources, so they are cut
+off. Note that no capacitance may be added on a TOP node, because it slows the stages'
+recovery from every discharge and moves V_trip. Capacitors of 24 to 38 fF from KICK to the
+TOP nodes lengthened the settled period at tt by 1.5%.
+
+The wake bench gives the first whole period after EN rises against the settled period
+(schematic, before trim, code 32, worse of its two wake-ups). You can run it at one corner
+with::
+
+    signoff sim signoff/klatick.toml wake --corner ff_hot -j 1 --out build/signoff/wake_ff
+
+=======  ==================  ===================
+Corner   First period (%)    First edge (us)
+=======  ==================  ===================
+tt       0.15                1.99
+ss_cold  0.12                2.50
+ff_hot   0.14                1.52
+=======  ==================  ===================

@@ -541,3 +541,43 @@ The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of th
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
 extracted and a sixth of every device load in its shorted dummies. The budget needs either
 a period near 3 s or a trim bench that proves its rows in about 8 periods.
+
+First period after wake-up long at ff_hot
+-----------------------------------------
+
+In the clean-clone CI run of 25 December 2026 the wake bench read the first whole period
+after EN rose 7.68% off the settled one at ff_hot, 2.21% at tt and 2.66% at ss_cold, against
+the 5% of wake_first_period. At ff_hot the first period was 840 ns against 780 ns.
+
+The run's ff_hot deck was rerun with ngspice to 6 us with the divider nodes saved. While
+disabled every node of the divider reference sits at VSS, and at wake-up each TOP node is
+charged only by its own 9.7 nA stage current, which takes about 1 us. Until then the stack
+cannot pass the comparator's 97 nA reference current, so VREF rose to 1.1 V at ff_hot and
+fell back only 2.3 us after EN, during the first period. The charge that VREF then dumped
+into BASE left the diode 8 mV high at the end of the first period. At tt VREF was still
+falling when the first period began. At ss_cold the first period was short instead, which
+fits a BASE still filling, but that corner was not rerun before the fix. GATE moves about
+19 mV while the trim rails charge in the first 0.2 us, but stays within 0.4 mV of its
+disabled value from 1 us on, well before the first period, so the DAC was not the cause. The first
+cut's diode was 80/0.3 um (24 um2 against 1600 um2 now) and its stages ran at 19 nA.
+
+Fix: a start circuit in the divider reference. A NOR gate of ENABLE_B and a slow node
+(KICK) gives a pulse of 45 to 100 ns after ENABLE rises, which drives NMOS followers onto
+TOP1 to TOP3, and the rise of KICK puts about 0.2 pC on BASE through a 0.18 pF MIM
+capacitor. The followers' gates rest at VSS while the oscillator runs, so they are cut off.
+Capacitors of 24 to 38 fF from KICK to the TOP nodes were tried first. They gave a good first
+period but slowed the stages' recovery from every discharge, which lengthened the settled
+period by 1.5% at tt. The disabled operating point at ff_hot draws 0.08 nA more, because the
+followers now pull the divider's cut supply to VSS.
+
+Wake bench after the fix (``signoff sim signoff/klatick.toml wake --corner C -j 1``,
+schematic blocks with the extracted trim array, before trim, code 32, worse of the two
+wake-ups):
+
+=======  ============  ===========
+Corner   Before (%)    After (%)
+=======  ============  ===========
+tt       2.21          0.15
+ss_cold  2.66          0.12
+ff_hot   7.68          0.14
+=======  ============  ===========
