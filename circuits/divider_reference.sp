@@ -6,6 +6,7 @@
 XMENP ENABLE_B ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u      $ long, so it leaks little while enabled
 XMENN ENABLE_B ENABLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMCUT SUPPLY ENABLE_B VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u            $ 40 nA through it, about 1 mV of drop
+XMDRAIN SUPPLY ENABLE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u     $ empties SUPPLY at once on a disable, not over 7 us through its well junctions
 
 * stage currents from GATE
 * Fingers keep the DAC unit's 0.6 um width, so the narrow-width shift of every

@@ -583,8 +583,10 @@ ff_hot   7.68          0.14
 =======  ============  ===========
 
 The top bench at ff_hot reads 1.2813 MHz and 0.932 uA, against 1.2818 MHz and 0.932 uA in
-the clean-clone run. The disable bench at ff_hot reads 9.95 nA, against 9.41 nA for the
-previous divider in the same bench on this branch (limit 10 nA). About 0.1 nA of that is
-the cut's leakage at the full supply. The rest is a transient of about 1 nA that lasts
-until 40.5 us, while the followers discharge the divider's cut supply through its well
-junctions, and so falls into the bench's window from 39 to 43 us.
+the clean-clone run. The followers pull the divider's cut supply to VSS while disabled, and
+at first they took about 7 us to discharge it through its well junctions, which drew about
+1 nA from VDD inside the disable bench's window and read 9.95 nA at ff_hot. An NMOS on
+ENABLE_B (``XMDRAIN``) now empties it at once, and the disable bench at ff_hot reads
+9.46 nA, against 9.41 nA for the previous divider (limit 10 nA). The wake benches above ran
+before ``XMDRAIN`` was added, which changes only how fast the cut supply falls after a
+disable.
