@@ -32,7 +32,7 @@ XMIN X VG RAMP VSS sg13_lv_nmos w=1.25u l=2u ng=1 ad=0.425p as=0.425p pd=3.18u p
 * 31 mV from 1.08 to 1.32 V, X dragged DAC_OUT less far at each trip, and the ss_cold
 * period fell 4% over the supply range. Without body effect the device is longer to keep
 * the level, and with it the period at tt.
-XMCAS X CASCODE DAC_OUT DAC_OUT sg13_lv_pmos w=1.2u l=2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMCAS X CASCODE DAC_OUT DAC_OUT sg13_lv_pmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 XMPCB CASCODE GATE SUPPLY VDD sg13_lv_pmos w=0.6u l=8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u         $ 5 nA
 XMNCB CASCODE CASCODE VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u         $ long diode, CASCODE near 0.2 V
 
