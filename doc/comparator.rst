@@ -28,6 +28,7 @@ Reference ``XMREFA`` to         eight 1.25/2 um units            density ratio o
 Input ``XMIN``                  one 1.25/2 um unit               channel charge on RAMP kept small
 Reference current ``XMPR``      ten 0.6/4 um fingers, 97 nA      same fingers as the stage currents
 Lift diode ``XMG1D``            0.3/8 um                         gain stage threshold at ss_cold and ff_hot
+Cascode ``XMCAS``               1.4/2 um, well on DAC_OUT        DAC_OUT level independent of VDD
 ==============================  ===============================  ===========================================
 
 Note that the input device is 2.5 um2, below the 10 um2 of the other matched devices. Its
@@ -75,6 +76,45 @@ idle drains and the array's straps, because X drags the DAC output up at the tri
 this load the ratio of the ss_cold period to the tt period (1.279) is within 1% of the top
 bench's (1.291).
 
+Supply sensitivity
+------------------
+
+The supply block bench runs the same loop with a supply and a 25 nA bias line of its own
+for each block (DAC mirror, comparator, divider, pulse generator). It sweeps all of them
+together and then each alone from 1.08 to 1.32 V, with the others at 1.2 V, and splits the
+period into the ramp time and t_d. You can run it with::
+
+    python3 benches/blocks/supply_block.py --corner ss_cold --temp 0 --jobs 2
+
+The change of each figure from 1.08 to 1.32 V over its 1.2 V value at ss_cold and 0 C
+(schematic, before trim):
+
+=========================  ===================  =======================
+Figure, blocks swept       Cascode well on VDD  Cascode well on DAC_OUT
+=========================  ===================  =======================
+Period, all                -4.22%               -2.41%
+Ramp time, all             -3.94%               -1.81%
+t_d, all                   57.8 to 52.4 ns      49.7 to 41.7 ns
+V_trip, all                -0.90%               +0.02%
+DAC current, all           +0.38%               +0.41%
+DAC_OUT, all               0.694 to 0.726 V     0.669 to 0.670 V
+Period, comparator alone   -3.92%               -1.75%
+Period, pulse alone        -0.57%               -1.08%
+Period, DAC alone          +0.45%               +0.58%
+Period, divider alone      -0.01%               -0.04%
+=========================  ===================  =======================
+
+The cascode's well sits on DAC_OUT because X drags DAC_OUT up to the gain stage's
+threshold at every trip, and the charge of that swing comes out of the DAC current. With
+the well on VDD, the body effect lifted DAC_OUT with the supply and the swing shrank. What
+is left is the pulse generator's delay on VDDL and the comparator's mirrors of GATE, whose
+currents rise with their drain-source voltage.
+
+Note that the bias lines of this bench take 1 GOhm across each diode. The comparator block
+bench puts its 1 GOhm from GATE to ground, which adds 0.7 to 0.9 nA to the 25 nA bias as
+the supply rises and so about 1% to the DAC current over the supply range. Its corners run
+at their own supplies, so compare its periods across corners with that in mind.
+
 Whole macro at code 32
 ----------------------
 
@@ -91,6 +131,9 @@ tt       1.0454   0.598      frequency_typical and frequency_corners met
 ss_cold  0.8097   0.486      frequency_corners met
 ff_hot   none     none       the run stalls when EN rises
 =======  =======  =========  ===========================================
+
+With the cascode's well on DAC_OUT (see Supply sensitivity) the top bench at tt gives
+1.0444 MHz and 0.602 uA. The ss_cold and ff_hot rows were taken before that change.
 
 The block bench's period ratio of tt to ff_hot at 70 C (1.219) puts ff_hot near 1.27 MHz,
 above the 1.25 MHz of frequency_corners. The frequency ratio of ff_hot to ss_cold must stay

@@ -624,3 +624,48 @@ Note that the wake clamp on DAC_OUT (0.5/0.5 um, gate and drain on VSS) is an of
 with 0.55 V across it in normal operation. It leaks 76 pA at tt and 27 C and 2.9 nA at ff,
 1.32 V and 70 C, about 2% of the code-32 DAC current at ff_hot, which lowers the frequency
 there. It is unchanged.
+
+Supply drift at ss_cold from the cascode's body effect
+------------------------------------------------------
+
+The supply bench gave 5.17% at ss_cold against 4% (0.970, 1.000 and 1.021 MHz at 1.08, 1.2
+and 1.32 V, trimmed at 1.2 V and 0 C), 2.49% at tt and 1.61% at ff_hot (clean-clone CI run,
+commit 9567d86). The supply block bench (comparator page) gives each block a supply of its
+own. With the old comparator, the loop's period at ss_cold and 0 C fell 4.22% from 1.08 to
+1.32 V, and 3.92% of it came back with the comparator's supply swept alone. The DAC's own
+supply gave +0.45%, the pulse generator's -0.57% and the divider's -0.01%.
+
+Cause: the cascode ``XMCAS`` had its well on VDD and its source on DAC_OUT, so its body
+effect set DAC_OUT at 0.694, 0.710 and 0.726 V. At every trip X rises to the gain stage's
+threshold near 0.76 V and drags DAC_OUT up with it, and during the discharge DAC_OUT falls
+back below its standing level. The charge of that swing comes out of the DAC current in
+every period, and the swing shrank by about 30 mV from 1.08 to 1.32 V. The ramp time fell
+3.94% while V_trip moved -0.90%, the DAC's own current +0.38% and t_d from 57.8 to 52.4 ns.
+
+First attempt: the well tied to DAC_OUT, and the device changed from 2/0.5 to 1.2/2 um to keep
+DAC_OUT near its old level. The block bench then gave 2.30% at ss_cold. The macro gave a
+supply drift of 2.63% at ss_cold, 1.43% at tt and 1.40% at ff_hot, and a temperature drift of
+2.64%, 1.62% and 1.10% (``signoff sim signoff/klatick.toml supply`` and ``temperature``, one
+run at each corner, schematic with the extracted array, after trim). The top bench at tt
+then ran code 32 at 1.050004 MHz, just outside frequency_typical, because the macro's larger
+DAC_OUT capacitance made the lost charge count for more than in the block bench.
+
+Fix: the cascode is 1.4/2 um with its well on DAC_OUT, which sits at 0.669 V at ss_cold and
+0 C, within 1.2 mV over the supply range. The block bench gives a period spread of 2.41%, with
+the ramp time at -1.81% and t_d at 49.7 to 41.7 ns. The remainder is the pulse generator's
+delay on VDDL (-1.08% alone) and the comparator's mirrors of GATE (-1.75% alone, the
+reference and stage currents rising with their drain-source voltage). The macro runs, one at
+each corner (schematic with the extracted array, after trim):
+
+============================  ===========  ==========  ==========  ==========
+Row                           Limit        ss_cold     tt          ff_hot
+============================  ===========  ==========  ==========  ==========
+supply_drift, before          at most 4%   5.17%       2.49%       1.61%
+supply_drift, after           at most 4%   2.76%       1.48%       1.40%
+temperature_drift, after      within 3%    2.72%       1.62%       1.11%
+============================  ===========  ==========  ==========  ==========
+
+At ss_cold the trimmed code 56 runs at 0.985, 1.0015 and 1.013 MHz. The top bench at tt gives
+code 32 at 1.0444 MHz (1.0448 before) and 0.602 uA. A drawn comparator needs an n-well of
+its own on DAC_OUT for the cascode, and that well's few fF to the substrate, which the
+schematic leaves out, add to DAC_OUT.
