@@ -669,3 +669,15 @@ At ss_cold the trimmed code 56 runs at 0.985, 1.0015 and 1.013 MHz. The top benc
 code 32 at 1.0444 MHz (1.0448 before) and 0.602 uA. A drawn comparator needs an n-well of
 its own on DAC_OUT for the cascode, and that well's few fF to the substrate, which the
 schematic leaves out, add to DAC_OUT.
+
+Disable bench stalls at ff_hot with the cascode's well on DAC_OUT
+-----------------------------------------------------------------
+
+With the 1.4/2 um cascode and its well on DAC_OUT, ``signoff sim signoff/klatick.toml disable
+--corner ff_hot`` stops with "timestep too small" at 26.94 us, 500 ns after the OSC rise that
+arms the mid-ramp EN fall, as the bench's EN input begins to fall and before the macro sees
+the edge. The simulator names no node. Its last solution has the EN buffer's inner node
+``xben.net1`` still at 1.32 V, the node where the top bench stalled at ff_hot when EN rose.
+The same bench with the previous comparator (commit 04b897e) runs to its end and gives
+9.41 nA and no runts. The disabled_current and clean_stop rows therefore have no figure at
+ff_hot with this comparator. Not mended yet.
