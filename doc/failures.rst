@@ -680,4 +680,7 @@ the edge. The simulator names no node. Its last solution has the EN buffer's inn
 ``xben.net1`` still at 1.32 V, the node where the top bench stalled at ff_hot when EN rose.
 The same bench with the previous comparator (commit 04b897e) runs to its end and gives
 9.41 nA and no runts. The disabled_current and clean_stop rows therefore have no figure at
-ff_hot with this comparator. Not mended yet.
+ff_hot with this comparator. In a copy of the run's deck with the mid-ramp fall delayed
+from 500 to 510 ns (a diagnosis, not a figure), the same circuit runs to 43 us, so the stall
+sits at the bench's EN edge and the new comparator only changed when that edge lands. Not
+mended yet, since the node is in the bench.
