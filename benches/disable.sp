@@ -81,7 +81,9 @@ AENABLE [start_d run] enable_d bench_and
 .model bench_and d_and rise_delay=0.1n fall_delay=0.1n
 .model bench_or d_or rise_delay=0.1n fall_delay=0.1n
 AOUT [enable_d] [EN_IN] bench_dac
-.model bench_dac dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+* Edges of 1 ns: with 0.5 ns the run stalled at ff_hot as the mid-ramp EN fall began in the
+* EN buffer, once the comparator's cascode had its well on DAC_OUT.
+.model bench_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * Enable through a kit buffer
 XBEN EN EN_IN VDDB 0 sg13g2_buf_1

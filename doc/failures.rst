@@ -817,5 +817,8 @@ The same bench with the previous comparator (commit 04b897e) runs to its end and
 9.41 nA and no runts. The disabled_current and clean_stop rows therefore have no figure at
 ff_hot with this comparator. In a copy of the run's deck with the mid-ramp fall delayed
 from 500 to 510 ns (a diagnosis, not a figure), the same circuit runs to 43 us, so the stall
-sits at the bench's EN edge and the new comparator only changed when that edge lands. Not
-mended yet, since the node is in the bench.
+sits at the bench's EN edge and the new comparator only changed when that edge lands.
+
+Fix: the bench's EN edges are 1 ns instead of 0.5 ns. With 1 ns, and with 2 ns, the disable
+bench at ff_hot ran to its end, with 7.87 nA and no runts (schematic blocks, extracted
+array, before trim).
