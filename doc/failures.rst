@@ -822,3 +822,24 @@ sits at the bench's EN edge and the new comparator only changed when that edge l
 Fix: the bench's EN edges are 1 ns instead of 0.5 ns. With 1 ns, and with 2 ns, the disable
 bench at ff_hot ran to its end, with 7.87 nA and no runts (schematic blocks, extracted
 array, before trim).
+
+Trim step above 1.2% at the 3 to 4 carry
+----------------------------------------
+
+In the clean-clone CI run at commit c5391d5 (schematic blocks, extracted array, before
+trim), mismatch sample 7 at ss_cold stepped 1.207% from code 3 (0.657716 MHz) to code 4
+(0.665657 MHz), against the 1.2% of trim_step. The other 59 samples gave 1.040 to 1.172%.
+The divider's new start devices changed the order of the mismatch draws, so the samples are
+new draws. Each code is measured on its second period, which still carries part of the code
+change's GATE kick, about 0.05 to 0.1% (derived trim steps entry above), so the simulated
+step itself may be off by that much. Not mended yet: no attempt at this row is recorded.
+
+CI run of 25 December 2026 at commit c5391d5
+--------------------------------------------
+
+The clean-clone run took 354.2 core-minutes (51 minutes on 8 cores), against 454.1 before:
+the DAC sweep fell from 49.5 to 14.9 summed core-minutes, and the trim bench from 374 to
+256 with the same periods a sample. Why the trim bench ran faster was not measured; the
+circuits changed between the runs, and so may have the machine's load. The budget of 200 is
+still missed.
+

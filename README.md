@@ -32,45 +32,49 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 25 December 2026 (`.ci/run`, both
-sign-off configurations), worst over the corners and mismatch samples that each row takes.
-The trim array is simulated from its extracted layout in every macro bench (capacitance
-only); every other block is simulated from its schematic. Figures are before trim unless the
-row says after trim. The array's own configuration ended SIGNOFF PASS (DRC clean, LVS match, its
-planted wrong-rail fault caught). The macro's ended SIGNOFF FAIL: besides the missed rows below, its disable
-bench gave no figure at tt and ff_hot, which the bench fix that followed mends (single runs
-of `signoff sim signoff/klatick.toml disable` at the three corners, given in the row).
+Every figure below comes from the clean-clone CI run of 25 December 2026 at commit c5391d5
+(`.ci/run`, both sign-off configurations), worst over the corners and mismatch samples that
+each row takes. The trim array is simulated from its extracted layout in every macro bench
+(capacitance only); every other block is simulated from its schematic. Figures are before
+trim unless the row says after trim. The array's own configuration ended SIGNOFF PASS (DRC
+clean, LVS match, its planted wrong-rail fault caught). The macro's ended SIGNOFF FAIL: the
+missed rows below and the rows of the model, logic and flow, which are not built yet, are
+listed in `signoff/pending`, which was brought in line with this run's failures after it.
+The configuration's node shunt makes every frequency about 0.6 to 0.8% high and the disabled
+current about 0.6 nA high (see `doc/failures.rst`).
 
 | Row | Limit | Worst value | Corner | Met |
 |---|---|---|---|---|
-| frequency_typical (code 32) | 0.95 to 1.05 MHz | 1.0448 MHz | tt | yes |
-| frequency_corners (code 32) | 0.80 to 1.25 MHz | 1.282 MHz (0.809 at ss_cold) | ff_hot | no |
-| active_current, bias included | at most 1.25 uA | 0.600 uA | tt | yes |
-| disabled_current, bias excluded | at most 10 nA | 9.41 nA (after the bench fix) | ff_hot | yes |
-| clean_stop | no runts | 0 at every corner (after the bench fix) | all | yes |
-| untrimmed_sigma, 20 samples | at most 3% | 1.68% (code 32 from 1.016 to 1.079 MHz) | tt | yes |
-| trim_error, after trim | within 1% | 3.68%; one sample does not oscillate | ss_cold | no |
-| trim_reach_low, code 0 | at most 1.01 MHz at 3 sigma | 0.935 to 1.003 MHz over 20 samples | ff_hot | no |
-| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.963 to 1.044 MHz over 19 samples | ss_cold | no |
-| trim_step, bounding steps | at most 1.2% | 1.161% in 59 samples; sample 14 at ss_cold gives no figure | ss_cold | no |
-| dac_dnl, 30 samples a corner | within 0.5 LSB | 0.280 LSB | ss_cold | yes |
+| frequency_typical (code 32) | 0.95 to 1.05 MHz | 1.0437 MHz | tt | yes |
+| frequency_corners (code 32) | 0.80 to 1.25 MHz | 1.2741 MHz (0.8324 at ss_cold) | ff_hot | no |
+| active_current, bias included | at most 1.25 uA | 0.601 uA | tt | yes |
+| disabled_current, bias excluded | at most 10 nA | 7.87 nA | ff_hot | yes |
+| clean_stop | no runts | 0 | all | yes |
+| untrimmed_sigma, 20 samples | at most 3% | 1.70% | tt | yes |
+| trim_error, after trim | within 1% | 0.655% | ff_hot sample 10 | yes |
+| trim_reach_low, code 0 | at most 1.01 MHz at 3 sigma | 0.996 MHz | ff_hot | yes |
+| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.972 MHz | ss_cold | no |
+| trim_step, bounding steps | at most 1.2% | 1.207% (3 to 4); 1.040 to 1.172% in the other 59 samples | ss_cold sample 7 | no |
+| dac_dnl, 30 samples a corner | within 0.5 LSB | 0.292 LSB | ss_cold sample 28 | yes |
 | dac_monotonic | no falling step | 0 in all 90 samples | all | yes |
-| dac_unit_sigma, 30 samples | under 2% | 1.82% | tt | yes |
-| dac_dnl_drawn, extracted array alone, 30 samples | within 0.5 LSB | 0.266 LSB | tt | yes |
-| temperature_drift, after trim at 27 C | within 3% | 2.99% | ss_cold | yes |
-| supply_drift, after trim at 1.2 V | at most 4% | 5.17% | ss_cold | no |
-| wake_first_edge | at most 5 us | 2.49 us | ss_cold | yes |
-| wake_first_period | at most 5% | 7.68% | ff_hot | no |
-| wake_clkout | at most 25 us | 22.2 us | ss_cold | yes |
+| dac_unit_sigma, 30 samples | under 2% | 1.83% | tt | yes |
+| dac_dnl_drawn, extracted array alone, 30 samples | within 0.5 LSB | 0.257 LSB | tt sample 28 | yes |
+| temperature_drift, after trim at 27 C | within 3% | 2.69% | ss_cold | yes |
+| supply_drift, after trim at 1.2 V | at most 4% | 2.79% | ss_cold | yes |
+| wake_first_edge | at most 5 us | 2.55 us | ss_cold | yes |
+| wake_first_period | at most 5% | 0.211% | ss_cold | yes |
+| wake_clkout | at most 25 us | 21.8 us | ss_cold | yes |
 | wake_runts, wake_clkout_glitches | none | 0 | all | yes |
-| jitter (stretch, .noise estimate) | at most 0.5% | 0.529%; no figure at ss_cold | ff_hot | no |
+| jitter (stretch, .noise estimate) | at most 0.5% | 0.627%; no figure at tt and ss_cold | ff_hot | no |
 
-The IBIAS pin sits at 0.878 V at tt, 0.688 V at ss_cold and 1.086 V at ff_hot, with the
-bench's cascoded sink taking 25.0 nA at each (top bench). Every missed row, and every part
-of the specification not built yet, is listed with its reason in `signoff/pending`, which
-CI prints. The corner spread is the main open item: the comparator page
-(`doc/comparator.rst`) gives the block bench's trip voltages, and `doc/crossings.rst` the
-blocks at the crossings.
+The wake bench wakes the macro twice: first at code 32, untrimmed, then, after a 4 us
+disable, at the code that its first wake-up's settled frequency trims to (127 x 1 MHz / f_32
+- 95 units, rounded: codes 27, 58 and 5 at tt, ss_cold and ff_hot). The IBIAS pin sits at
+0.878 V at tt, 0.689 V at ss_cold and 1.086 V at ff_hot (top bench). Every missed row, and
+every part of the specification not built yet, is listed with its reason in
+`signoff/pending`, which CI prints. The comparator page (`doc/comparator.rst`) gives the
+block bench's trip voltages and the supply split, and `doc/crossings.rst` the blocks at the
+crossings.
 
 ## Simulation rate
 
@@ -91,20 +95,20 @@ last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
 ## Bench times
 
 Core-minutes by bench in the same clean-clone run on 8 cores, summed from each run's wall
-time by `scripts/bench_times.py` (the runs shared the cores, so the sum exceeds the CPU
-time). The temperature and supply benches are command benches, which the table does not
-time; the whole run took 454.1 core-minutes of CPU (user plus system, printed by
-`.ci/run`), against the budget of 200, and 78 minutes of wall time.
+time by `scripts/bench_times.py` (the runs shared the cores). The temperature and supply
+benches are command benches, which the table does not time. The whole run took 354.2
+core-minutes of CPU (user plus system, printed by `.ci/run`), against the budget of 200,
+and 51 minutes of wall time.
 
 | Bench | Runs | Core-minutes | How it runs |
 |---|---|---|---|
-| trim | 60 | 373.9 | plain deck, trim search in its control block |
-| dac (macro configuration) | 90 | 49.5 | plain deck, one DC sweep up and down with fresh re-solves |
-| wake | 3 | 34.6 | plain deck with the co-simulated counter |
-| disable | 3 | 26.9 | plain deck with the co-simulated counter |
-| top | 3 | 15.5 | plain deck with the co-simulated counter |
-| dac (array configuration) | 30 | 12.3 | the same deck on the extracted array alone |
-| jitter | 3 | 2.1 | plain deck, .noise |
+| trim | 60 | 256.4 | plain deck, trim search in its control block |
+| wake | 3 | 26.0 | plain deck with the co-simulated counter |
+| disable | 3 | 19.3 | plain deck with the co-simulated counter |
+| dac (macro configuration) | 90 | 14.9 | plain deck, one DC sweep up and down with fresh re-solves |
+| top | 3 | 11.6 | plain deck with the co-simulated counter |
+| dac (array configuration) | 30 | 5.9 | the same deck on the extracted array alone |
+| jitter | 3 | 5.3 | plain deck, .noise |
 | temperature, supply | 3 each | not timed | command bench, one ngspice process each |
 
 No bench retries a run. The trim bench is the cost: about 30 simulated periods a sample,
