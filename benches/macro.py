@@ -6,13 +6,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.runlog import FALLBACK
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech/ngspice/models"
 # A failed run of ngspice says one of these
 FAILURES = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|^ERROR|Fatal|unknown subckt|Unable to open|"
-                      r"Transient op started", re.M)
+                      + re.escape(FALLBACK), re.M)
 
 
 class RunError(Exception):
@@ -84,7 +86,7 @@ def run(folder, name, text, progress=None):
         reason = "ngspice reported a failure"
         if bad and "Timestep" in bad.group(0):
             reason = "the solver stalled"
-        elif bad and "Transient op" in bad.group(0):
+        elif bad and bad.group(0) == FALLBACK:
             reason = "the operating point was found only by the transient fallback"
         raise RunError(f"{name}: {reason} (exit {process.returncode}); see {path.with_suffix('.log')}")
     return log
