@@ -7,31 +7,36 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_seconds(folder):
+# Deck benches log to run.log, command benches to command.log
+LOGS = ("run.log", "command.log")
+
+
+def run_seconds(folder, log="run.log"):
     """Seconds from a run's command file to its log's last write, and to its post script's log."""
-    start = (folder / "run.log.cmd").stat().st_mtime
-    stop = (folder / "run.log").stat().st_mtime
+    start = (folder / f"{log}.cmd").stat().st_mtime
+    stop = (folder / log).stat().st_mtime
     post = folder / "post.log"
     if post.exists():
         stop = max(stop, post.stat().st_mtime)
     if stop < start:
-        raise ValueError(f"{folder}: run.log is older than its command")
+        raise ValueError(f"{folder}: {log} is older than its command")
     return stop - start
 
 
 def bench_times(root):
     """{bench: (runs, seconds)} for every run folder under each spec folder of the tree."""
     found = defaultdict(lambda: [0, 0.0])
-    for command in sorted(Path(root).rglob("run.log.cmd")):
+    commands = [(path, log) for log in LOGS for path in Path(root).rglob(f"{log}.cmd")]
+    for command, log in sorted(commands):
         folder = command.parent
         parts = folder.relative_to(root).parts
         if "spec" not in parts or len(parts) < parts.index("spec") + 3:
             continue
         bench = parts[parts.index("spec") + 1]
-        if not (folder / "run.log").exists():
-            raise ValueError(f"{folder}: no run.log, so the run never ended")
+        if not (folder / log).exists():
+            raise ValueError(f"{folder}: no {log}, so the run never ended")
         found[bench][0] += 1
-        found[bench][1] += run_seconds(folder)
+        found[bench][1] += run_seconds(folder, log)
     if not found:
         raise ValueError(f"{root}: no bench runs under a spec folder")
     return {bench: tuple(value) for bench, value in found.items()}

@@ -11,10 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from bench_times import bench_times  # noqa: E402
 
 
-def make_run(root, bench, corner, start, stop, post=None):
+def make_run(root, bench, corner, start, stop, post=None, log="run.log"):
     folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
-    for name, when in [("run.log.cmd", start), ("run.log", stop), ("post.log", post)]:
+    for name, when in [(f"{log}.cmd", start), (log, stop), ("post.log", post)]:
         if when is not None:
             (folder / name).write_text("")
             os.utime(folder / name, (when, when))
@@ -31,6 +31,16 @@ def test_runs_add_up_by_bench(tmp_path):
     assert found["top"] == (1, pytest.approx(30.0))
 
 
+def test_command_benches_count_beside_decks(tmp_path):
+    print("a command bench of 120 s at two corners beside a deck run of 40 s")
+    make_run(tmp_path, "supply", "tt", 100, 220, log="command.log")
+    make_run(tmp_path, "supply", "ff_hot", 300, 420, log="command.log")
+    make_run(tmp_path, "top", "tt", 500, 540)
+    found = bench_times(tmp_path)
+    assert found["supply"] == (2, pytest.approx(240.0))
+    assert found["top"] == (1, pytest.approx(40.0))
+
+
 def test_unfinished_or_reversed_runs_fail(tmp_path):
     print("a run without its log, then a log older than its command")
     make_run(tmp_path / "a", "wake", "tt", 1000, None)
@@ -39,6 +49,9 @@ def test_unfinished_or_reversed_runs_fail(tmp_path):
     make_run(tmp_path / "b", "wake", "tt", 1000, 900)
     with pytest.raises(ValueError, match="older"):
         bench_times(tmp_path / "b")
+    make_run(tmp_path / "c", "supply", "tt", 1000, None, log="command.log")
+    with pytest.raises(ValueError, match="no command.log"):
+        bench_times(tmp_path / "c")
 
 
 def test_a_tree_without_runs_fails(tmp_path):
