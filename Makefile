@@ -6,7 +6,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/klatick.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all rtl layout top test unit signoff pending clean
+.PHONY: all rtl layout top flow test unit signoff pending clean
 
 all: rtl layout
 
@@ -42,6 +42,10 @@ top: rtl layout
 	    fi; \
 	done; \
 	wait $$pid; status=$$?; cat build/top.log; exit $$status
+
+# Take the ready logic through the stock OpenROAD flow, about 1.5 CPU-minutes
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Run the project's own tests
 unit: rtl layout
