@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure.flow import FlowReportError, flow_figures  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
+DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 DESIGN = "ihp-sg13g2/klatick_logic/base"
 
 # The flow's KLayout DRC needs the GDS, so this target runs every step through finish
@@ -35,9 +36,15 @@ def arguments():
 
 def run_flow(work, cores):
     """Run the flow in the work folder, show each stage as it starts, and return the exit code."""
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+    flow_home = os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME
+    if not (Path(flow_home) / "Makefile").is_file():
         print("flow: FLOW_HOME does not hold the stock flow's Makefile", file=sys.stderr)
+        return 2
+
+    # Refuse a run folder in the sources or in the flow, since it is emptied first
+    inside_sources = work.is_relative_to(ROOT) and not work.is_relative_to(ROOT / "build")
+    if inside_sources or ROOT.is_relative_to(work) or work.is_relative_to(Path(flow_home).resolve()):
+        print(f"flow: {work} is not a run folder outside the sources and the flow", file=sys.stderr)
         return 2
 
     # Empty the run folder
@@ -47,7 +54,7 @@ def run_flow(work, cores):
 
     # Yosys's abc can hang with a long TMPDIR, so give it a short one. Drop an outer
     # make's flags, which would otherwise reach the flow's own make.
-    environment = dict(os.environ, TMPDIR="/tmp")
+    environment = dict(os.environ, TMPDIR="/tmp", FLOW_HOME=flow_home)
     for name in ("MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL"):
         environment.pop(name, None)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",

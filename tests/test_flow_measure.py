@@ -1,7 +1,10 @@
 """Stock flow report tests"""
 
 import json
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -9,7 +12,8 @@ import pytest
 from measure.flow import (FlowReportError, flow_figures, read_corner_slack, read_drc, read_metrics,
                           worst_slack)
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def run_folders(tmp_path, corner_case="flow_corner_slack.rpt", finish=None):
@@ -29,17 +33,20 @@ def run_folders(tmp_path, corner_case="flow_corner_slack.rpt", finish=None):
 # Corner report
 
 def test_corner_slack_is_read_per_corner():
+    print("corner report: slow 12.5 / 0.4 ns, fast 25 / 0.2 ns")
     slack, pulse_width = read_corner_slack(CASES / "flow_corner_slack.rpt")
     assert slack == {"slow": (12.5, 0.4), "fast": (25.0, 0.2)}
     assert pulse_width == 0
 
 
 def test_worst_slack_takes_each_check_from_its_own_corner():
+    print("setup worst at slow, hold worst at fast")
     slack, _ = read_corner_slack(CASES / "flow_corner_slack.rpt")
     assert worst_slack(slack) == (12.5, "slow", 0.2, "fast")
 
 
 def test_worst_slack_follows_the_corners_when_swapped():
+    print("setup worst at fast, hold worst at slow and negative")
     slack, pulse_width = read_corner_slack(CASES / "flow_corner_slack_swapped.rpt")
     assert worst_slack(slack) == (12.5, "fast", -0.2, "slow")
     assert pulse_width == 3
@@ -132,6 +139,7 @@ def test_a_missing_drc_report_fails(tmp_path):
 # Whole run
 
 def test_figures_of_a_run(tmp_path):
+    print("whole run: 2 routing, 1 antenna, 4 KLayout, 4 slew and 8 fanout violations")
     figures = flow_figures(*run_folders(tmp_path))
     assert figures["setup_slack_ns"] == 12.5
     assert figures["hold_slack_ns"] == 0.2
@@ -141,6 +149,7 @@ def test_figures_of_a_run(tmp_path):
 
 
 def test_pulse_width_violations_are_counted(tmp_path):
+    print("whole run with 3 pulse-width violations and a negative hold slack")
     reports, logs = run_folders(tmp_path, "flow_corner_slack_swapped.rpt",
                                 {"finish__timing__hold__ws": -0.2})
     figures = flow_figures(reports, logs)
@@ -156,7 +165,32 @@ def test_a_corner_report_that_disagrees_with_the_flow_fails(tmp_path):
 
 
 def test_a_run_without_its_route_metrics_fails(tmp_path):
+    print("whole run without 5_2_route.json")
     reports, logs = run_folders(tmp_path)
     (logs / "5_2_route.json").unlink()
     with pytest.raises(FlowReportError, match="report missing"):
         flow_figures(reports, logs)
+
+
+# Script
+
+def test_the_script_fails_without_the_flow(tmp_path):
+    print("flow script with FLOW_HOME pointing at an empty folder")
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "nothing"))
+    environment.pop("SIGNOFF_DIR", None)
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--work", str(tmp_path / "run")],
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "setup_slack_ns" not in result.stdout
+    assert "violations =" not in result.stdout
+
+
+def test_the_script_refuses_a_run_folder_in_the_sources(tmp_path):
+    print("flow script asked to run in the project's own flow folder")
+    (tmp_path / "Makefile").write_text("")
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--work", str(ROOT / "flow")],
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "not a run folder" in result.stderr
+    assert (ROOT / "flow" / "config.mk").is_file()
