@@ -87,7 +87,8 @@ Note that the KLayout count leaves out the deck's chip-level density rules. Thes
 rules whose description names a global density or an 800 um chip area (AFil.g/g1,
 AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d and
 LBE.i). A 100 um block can't meet them alone, because the stock flow fills no Activ or
-GatPoly and the chip's own fill decides them. The script prints each one that fires. In
+GatPoly and the chip's own fill decides them. The kit's DRC runner keeps density as a
+run of its own for the same reason (``--no_density`` and ``--density_only``). The script prints each one that fires. In
 the run below these were the thirteen of AFil, GFil, M1 to M5 and M1Fil to M5Fil.
 
 Results
