@@ -8,10 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.loop import largest_shift  # noqa: E402
+from measure.runlog import refuse_fallback  # noqa: E402
 from measure.waveform import periods, read_wrdata  # noqa: E402
 
-# The sine starts at 4 us; two of its periods follow
-WINDOW = (4e-6, 25e-6)
+# The sine starts at 3 us; one of its periods follows
+WINDOW = (3e-6, 13e-6)
 
 
 def main():
@@ -20,6 +21,9 @@ def main():
     if not folder or not vdd:
         sys.exit("ripple_post: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
+        # Refuse a run that started from the transient fallback
+        refuse_fallback(folder)
+
         wave = read_wrdata(str(Path(folder) / "ripple.txt"))
         whole = periods(wave.time, wave["osc"], float(vdd), *WINDOW)
         shift = largest_shift(whole)
