@@ -832,7 +832,23 @@ trim), mismatch sample 7 at ss_cold stepped 1.207% from code 3 (0.657716 MHz) to
 The divider's new start devices changed the order of the mismatch draws, so the samples are
 new draws. Each code is measured on its second period, which still carries part of the code
 change's GATE kick, about 0.05 to 0.1% (derived trim steps entry above), so the simulated
-step itself may be off by that much. Not mended yet: no attempt at this row is recorded.
+step itself may be off by that much.
+
+The trim bench reads every low step about 0.05 to 0.1% above the DC DAC ratio at ss_cold
+(20-sample means of 1.101, 1.140 and 1.099% for 0-1, 1-2 and 3-4 against 1.061, 1.044 and
+1.009% from the DAC bench's currents in the same run). Two runs with a static code from
+wake-up (3 in one, 4 in the other, periods 10 to 19 after wake-up, ss_cold, nominal) give a
+3-4 step of 1.061 to 1.062%, so about 0.05% of the bench's figure comes from the stepping
+itself. GATE carries the history of the code changes: each change shifts it by -12 uV (3 to
+4) to -37 uV (32 to 63) at ss_cold, and it creeps by -11 uV a period after wake-up, while
+1 mV on GATE moves the frequency by about 2% (core deck with each code held six periods,
+nominal, schematic blocks with the extracted array, before trim).
+
+Attempt 1: the bounding pairs ran from the top carry down (31, 32, 15, 16, 7, 8, 3, 4, 0, 1,
+2, 63), each lower code first, so that the low steps came after the wake-up creep had mostly
+decayed. At ss_cold, nominal, the steps read 1.085, 1.132 and 1.110% for 0-1, 1-2 and 3-4,
+within 0.02% of the old order's means, and 15-16 rose from 0.93 to 1.00%, since the large
+code jumps between the pairs shift GATE as much as the wake-up does. Dropped.
 
 CI run of 25 December 2026 at commit c5391d5
 --------------------------------------------
