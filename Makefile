@@ -6,7 +6,7 @@ KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 CONFIG := signoff/klatick.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all rtl layout top test unit signoff pending clean
+.PHONY: all rtl layout top test unit signoff pending model-curves clean
 
 all: rtl layout
 
@@ -42,6 +42,21 @@ top: rtl layout
 	    fi; \
 	done; \
 	wait $$pid; status=$$?; cat build/top.log; exit $$status
+
+# Write the model's curves from the model bench's parameter files at tt, ss_cold and ff_hot
+# A corner whose file is missing runs the model bench there first, about 3 CPU-minutes.
+MODEL_CORNERS := tt ss_cold ff_hot
+model_parameters = build/signoff/model_$(1)/spec/model/$(1)/model_parameters.txt
+
+model-curves: rtl layout
+	@for corner in $(MODEL_CORNERS); do \
+	    file=build/signoff/model_$$corner/spec/model/$$corner/model_parameters.txt; \
+	    if [ ! -f $$file ]; then \
+	        echo "model-curves: running the model bench at $$corner"; \
+	        signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/signoff/model_$$corner || exit 1; \
+	    fi; \
+	done
+	$(PYTHON) model/curves.py $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call model_parameters,$(corner)))
 
 # Run the project's own tests
 unit: rtl layout

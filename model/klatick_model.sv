@@ -88,9 +88,10 @@ module klatick_model (
   // Read the parameter file, every entry required once
   // Scalars are lines "name value" in SI units (i_base, i_lsb, c_ramp, t_wake, t_reset,
   // t_high), and the comparator's tables lines "v_trip C V value" and "t_d C V value".
+  // A word that begins with # starts a comment, which runs to the end of its line.
   // Reader state, kept in the module because Icarus crashes on a task's own string and array
   int file, count, row, column, seen;
-  string key;
+  string key, comment;
   real temperature, supply, value;
   int filled[0:Points*Points-1];
 
@@ -102,7 +103,9 @@ module klatick_model (
     while (!$feof(file)) begin
       count = $fscanf(file, "%s", key);
       if (count != 1) break;
-      if (key == "v_trip" || key == "t_d") begin
+      if (key.substr(0, 0) == "#") begin
+        void'($fgets(comment, file));
+      end else if (key == "v_trip" || key == "t_d") begin
         count = $fscanf(file, "%f %f %f", temperature, supply, value);
         if (count != 3) $fatal(1, "klatick_model: %s needs a temperature, a supply and a value", key);
         row = point_index(temperature, 0);

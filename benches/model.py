@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Model bench: the real-number model against the whole macro at codes 0, 32 and 63"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.drift import NEXT_RISE, WAVES, bench_lines, code_lines  # noqa: E402
+from benches.macro import KIT_CELLS, ROOT, RunError, deck, environment, run  # noqa: E402
+from measure.model import (CODES, SUPPLIES, TEMPERATURES, ModelDataError, agreement, dac_parameters,  # noqa: E402
+                           loop_parameters, loop_point, model_frequencies, parameter_text, printed)
+from measure.trim import period_codes, settled_frequencies  # noqa: E402
+from measure.waveform import crossings, read_wrdata  # noqa: E402
+
+BLOCKS = ROOT / "benches/blocks"
+MODEL_SOURCES = [ROOT / "model/klatick_model.sv", ROOT / "model/klatick_model_sweep.sv"]
+
+# Clamp release in the loop deck, midway through its 1 ns edge
+RELEASE = 0.3005e-6
+
+# OSC pulses of a loop run; the period between the last two is measured
+# The comparator also decides once at wake-up, before the pulse generator is armed.
+PULSES = 3
+
+# Macro schedule: code 32 from wake-up for three periods, then 0 and 63 for two each
+SCHEDULE = [(4, 0), (6, 63)]
+LAST_RISE = 8
+
+
+def block_deck(settings, title, fragment, control):
+    """Models and corner, sign-off's cells, the kit cells, one block deck and its control."""
+    text = [title,
+            f".include {settings['header']}",
+            f".include {settings['netlist']}",
+            f".include {KIT_CELLS}",
+            f".include {ROOT / 'benches/bias_sink.sp'}",
+            (BLOCKS / fragment).read_text(),
+            *control, ".endc"]
+    return "\n".join(text) + "\n.end\n"
+
+
+def loop_control(points):
+    """One transient of the ramp loop at each temperature and supply given."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, (temp, vdd) in enumerate(points):
+        lines += [f'echo "model: ramp loop at {temp:g} C and {vdd:g} V"',
+                  f"option temp={temp:g}", f"alter VDD dc = {vdd:g}",
+                  "delete all", "stop when v(osc_l) > 0.9", "tran 1n 20u 0 20n",
+                  "let rises = 1",
+                  f"while rises lt {PULSES}",
+                  *["  " + line.replace("v(osc)", "v(osc_l)") for line in NEXT_RISE],
+                  "  let rises = rises + 1",
+                  "end",
+                  "delete all", "stop when v(osc_l) < 0.3", "resume",
+                  f"wrdata loop_{number}.txt v(ramp) v(cmp) v(discharge) v(osc_l) v(dac_out) i(vsense)"]
+    return lines
+
+
+def dac_control(level, vdd):
+    """Operating points of the DAC at codes 0 and 63, DAC_OUT held at the loop's level."""
+    lines = [".control", f"alter VOUT dc = {level:.6g}"]
+    for code in (0, 63):
+        lines += [f'echo "model: DAC at code {code}"']
+        for bit in range(6):
+            lines.append(f"alter VT{bit} dc = {vdd if (code >> bit) & 1 else 0.0:g}")
+        lines += ["op", f"let dac_code{code} = i(vout)", f"print dac_code{code}"]
+    return lines
+
+
+def power_control():
+    """EN rising at 0.2 us, then RESET_B and the clamp's release."""
+    return [".control", 'echo "model: power control wake-up"', "tran 1n 3u 0 20n",
+            "set wr_singlescale", "set wr_vecnames", "wrdata power.txt v(en) v(clamp) v(reset_b)"]
+
+
+def macro_control():
+    """Code 32 from wake-up, then codes 0 and 63, each changed at an OSC rising edge."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             'echo "model: macro at code 32 from wake-up"',
+             "stop when v(osc) > 0.9", "tran 1n 40u 0 20n",
+             "let rises = 1", "let previous = 0",
+             f"while rises lt {LAST_RISE}",
+             "  let now = time[length(time) - 1]",
+             "  if now - previous lt 1e-9",
+             '    echo "model: the transient stopped at $&now s without reaching the next edge"',
+             "    break",
+             "  end",
+             "  let previous = now"]
+    for rise, code in SCHEDULE:
+        lines += [f"  if rises eq {rise}",
+                  f'    echo "model: macro at code {code}"',
+                  *["    " + line for line in code_lines(f"{code}", "v(vdd)[length(time) - 1]")],
+                  "  end"]
+    lines += [*["  " + line for line in NEXT_RISE],
+              "  let rises = rises + 1",
+              "end",
+              f"wrdata model_macro.txt {WAVES}"]
+    return lines + [".endc"]
+
+
+def grid():
+    return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
+
+
+def read_loops(folder, name, points):
+    """Loop figures at every point of one loop run."""
+    found = {}
+    for number, (temp, vdd) in enumerate(points):
+        wave = read_wrdata(str(folder / name / f"loop_{number}.txt"))
+        found[(temp, vdd)] = loop_point(wave.time, wave["ramp"], wave["cmp"], wave["discharge"], wave["osc_l"],
+                                        wave["i(vsense)"], wave["dac_out"], vdd, RELEASE, PULSES)
+    return found
+
+
+def read_power(folder, vdd):
+    """(t_reset, t_release): RESET_B's rise and the clamp's fall after EN rises."""
+    wave = read_wrdata(str(folder / "power.txt"))
+    enable = crossings(wave.time, wave["en"], 0.5 * vdd, "rising")
+    reset = crossings(wave.time, wave["reset_b"], 0.5 * vdd, "rising")
+    release = crossings(wave.time, wave["clamp"], 0.5 * vdd, "falling")
+    if not enable or not reset or not release:
+        raise ModelDataError("the power control run shows no EN rise, RESET_B rise or clamp release")
+    return reset[0] - enable[0], release[0] - enable[0]
+
+
+def run_model(folder, parameters, temp, vdd):
+    """The model's frequency at codes 0, 32 and 63 in Icarus."""
+    program = folder / "klatick_model.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise RunError(f"iverilog failed: {compiled.stderr.strip()}")
+    mask = sum(1 << code for code in CODES)
+    print("model: running the model in Icarus", file=sys.stderr)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+temp={temp:g}",
+                             f"+vdd={vdd:g}", f"+codes={mask:x}"], capture_output=True, text=True)
+    (folder / "model_sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RunError(f"the model failed: {(result.stdout + result.stderr).strip()}")
+    return model_frequencies(result.stdout)
+
+
+def main():
+    try:
+        settings = environment()
+        folder = Path(settings["dir"])
+        vdd, temp = float(settings["vdd"]), float(settings["temp"])
+        own = (temp, vdd)
+        if own not in grid():
+            raise ModelDataError(f"the corner's {temp:g} C and {vdd:g} V are not on the model's grid")
+
+        # Ramp loop with the DAC at the corner's own point, and with the mirror at every grid point
+        for name, fragment, points in (("loaded", "model_loop_dac.sp", [own]), ("mirror", "model_loop.sp", grid())):
+            (folder / name).mkdir(exist_ok=True)
+            run(folder / name, "model_loop", block_deck(settings, f"klatick model ramp loop, {name}", fragment,
+                                                        loop_control(points)), progress="model:")
+        loaded = read_loops(folder, "loaded", [own])[own]
+        c_ramp, tables = loop_parameters(read_loops(folder, "mirror", grid()), loaded, own)
+
+        # DAC currents at the loaded loop's DAC_OUT level
+        level = loaded.dac_level
+        log = run(folder, "model_dac", block_deck(settings, "klatick model DAC", "model_dac.sp",
+                                                  dac_control(level, vdd)), progress="model:")
+        values = printed(log, ["dac_code0", "dac_code63"])
+        i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
+
+        # Wake-up timing from the power control and the loop's first edge
+        run(folder, "model_power", block_deck(settings, "klatick model power control", "model_power.sp",
+                                              power_control()), progress="model:")
+        t_reset, t_release = read_power(folder, vdd)
+        t_wake = t_release + loaded.first_edge
+
+        # Parameter file
+        scalars = {"i_base": i_base, "i_lsb": i_lsb, "c_ramp": c_ramp, "t_wake": t_wake, "t_reset": t_reset,
+                   "t_high": loaded.high_time}
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        parameters = folder / "model_parameters.txt"
+        parameters.write_text(parameter_text(scalars, tables, f"klatick model parameters, corner {corner}, "
+                                                              f"block runs in {folder}"))
+        print(f"model: parameters written to {parameters}", file=sys.stderr)
+
+        # Model, then the macro
+        model = run_model(folder, parameters, temp, vdd)
+        body = bench_lines(vdd) + macro_control()
+        run(folder, "model_macro", deck(settings, "klatick model agreement", body, with_counter=False),
+            progress="model:")
+        wave = read_wrdata(str(folder / "model_macro.txt"))
+        bits = [wave[f"trim{bit}"] for bit in range(6)]
+        transistors = settled_frequencies(period_codes(wave.time, wave["osc"], bits, vdd))
+        error, worst = agreement(model, transistors)
+    except (RunError, ValueError, KeyError) as problem:
+        sys.exit(f"model: {problem}")
+
+    # Figures
+    print(f"i_base_na = {i_base * 1e9:.5f}")
+    print(f"i_lsb_na = {i_lsb * 1e9:.6f}")
+    print(f"c_ramp_ff = {c_ramp * 1e15:.4f}")
+    print(f"v_trip_v = {tables[own][0]:.5f}")
+    print(f"t_d_ns = {tables[own][1] * 1e9:.3f}")
+    print(f"t_high_ns = {loaded.high_time * 1e9:.3f}")
+    print(f"t_reset_ns = {t_reset * 1e9:.2f}")
+    print(f"t_wake_us = {t_wake * 1e6:.4f}")
+    for code in CODES:
+        print(f"f_model_code{code}_mhz = {model[code] * 1e-6:.6f}")
+        print(f"f_transistors_code{code}_mhz = {transistors[code] * 1e-6:.6f}")
+    print(f"worst_code = {worst}")
+    print(f"error_pct = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main()
