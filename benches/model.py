@@ -4,14 +4,17 @@
 import os
 import subprocess
 import sys
+import tempfile
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.drift import NEXT_RISE, WAVES, bench_lines, code_lines  # noqa: E402
-from benches.macro import KIT_CELLS, ROOT, RunError, deck, environment, run  # noqa: E402
+from benches.macro import KIT_CELLS, MODELS, ROOT, RunError, deck, environment, run, write_spiceinit  # noqa: E402
 from measure.model import (CODES, SUPPLIES, TEMPERATURES, ModelDataError, agreement, dac_parameters,  # noqa: E402
-                           loop_parameters, loop_point, model_frequencies, parameter_text, printed)
+                           loop_parameters, loop_point, model_frequencies, parameter_text, printed,
+                           ramp_capacitance)
 from measure.trim import period_codes, settled_frequencies  # noqa: E402
 from measure.waveform import crossings, read_wrdata  # noqa: E402
 
@@ -25,7 +28,15 @@ RELEASE = 0.3005e-6
 # The comparator also decides once at wake-up, before the pulse generator is armed.
 PULSES = 3
 
+# Loaded ramp capacitance that the design allows at tt, 27 C and 1.2 V (architecture, Principle)
+RAMP_WINDOW = (0.33e-12, 0.36e-12)
+
+# Code of the loop with the DAC
+LOADED_CODE = 32
+
 # Macro schedule: code 32 from wake-up for three periods, then 0 and 63 for two each
+# The first period after a change is up to 20% off, and the second is measured. Code 0 read
+# on its second period after code 32 agreed within 0.03% with code 0 from wake-up at ss_cold.
 SCHEDULE = [(4, 0), (6, 63)]
 LAST_RISE = 8
 
@@ -143,7 +154,49 @@ def run_model(folder, parameters, temp, vdd):
     return model_frequencies(result.stdout)
 
 
+def check():
+    """The loaded loop alone at tt, 27 C and 1.2 V, from the schematics; c_ramp must lie in the design's window."""
+    own = (27.0, 1.2)
+    config = tomllib.loads((ROOT / "signoff/klatick.toml").read_text())
+    cells = [cell for cell in config["library"]["cells"] if cell != "power_control"]
+    with tempfile.TemporaryDirectory(prefix="model_check_") as work:
+        folder = Path(work)
+        print("model check: ramp loop with the DAC at tt, 27 C and 1.2 V, schematic blocks", flush=True)
+
+        # Corner lines and cells as sign-off gives them, the array as its schematic
+        header = folder / "header.spice"
+        header.write_text("\n".join([f".lib {MODELS}/cornerMOSlv.lib mos_tt", f".lib {MODELS}/cornerCAP.lib cap_typ",
+                                     f".lib {MODELS}/cornerRES.lib res_typ", f".option {config['spice']['options']}",
+                                     ".temp 27", ".param vdd=1.2"]) + "\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {ROOT}/circuits/{cell}.sp\n" for cell in cells))
+        settings = {"header": str(header), "netlist": str(netlist)}
+        (folder / "loaded").mkdir()
+        write_spiceinit(folder)
+        write_spiceinit(folder / "loaded")
+        try:
+            run(folder / "loaded", "model_loop", block_deck(settings, "klatick model check", "model_loop_dac.sp",
+                                                            loop_control([own])), progress="model:")
+            point = read_loops(folder, "loaded", [own])[own]
+            log = run(folder, "model_dac", block_deck(settings, "klatick model check, DAC", "model_dac.sp",
+                                                      dac_control(point.dac_level, own[1])), progress="model:")
+            values = printed(log, ["dac_code0", "dac_code63"])
+            i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
+            c_ramp = ramp_capacitance(point, i_base + LOADED_CODE * i_lsb)
+        except (RunError, ValueError) as problem:
+            sys.exit(f"model check: {problem}")
+
+    print(f"model check: c_ramp {c_ramp * 1e15:.2f} fF, V_trip {point.trip:.4f} V, t_d {point.delay * 1e9:.2f} ns")
+    if not RAMP_WINDOW[0] <= c_ramp <= RAMP_WINDOW[1]:
+        sys.exit(f"model check: FAIL, c_ramp lies outside the design window of {RAMP_WINDOW[0] * 1e15:.0f} "
+                 f"to {RAMP_WINDOW[1] * 1e15:.0f} fF")
+    print("model check: PASS")
+
+
 def main():
+    if sys.argv[1:] == ["check"]:
+        check()
+        return
     try:
         settings = environment()
         folder = Path(settings["dir"])
@@ -152,22 +205,28 @@ def main():
         if own not in grid():
             raise ModelDataError(f"the corner's {temp:g} C and {vdd:g} V are not on the model's grid")
 
-        # Ramp loop with the DAC at the corner's own point, and with the mirror at every grid point
-        for name, fragment, points in (("loaded", "model_loop_dac.sp", [own]), ("mirror", "model_loop.sp", grid())):
-            (folder / name).mkdir(exist_ok=True)
-            run(folder / name, "model_loop", block_deck(settings, f"klatick model ramp loop, {name}", fragment,
-                                                        loop_control(points)), progress="model:")
+        # Ramp loop with the DAC at the corner's own point
+        (folder / "loaded").mkdir(exist_ok=True)
+        run(folder / "loaded", "model_loop", block_deck(settings, "klatick model ramp loop with the DAC",
+                                                        "model_loop_dac.sp", loop_control([own])), progress="model:")
         loaded = read_loops(folder, "loaded", [own])[own]
-        c_ramp, tables = loop_parameters(read_loops(folder, "mirror", grid()), loaded, own)
 
         # DAC currents at the loaded loop's DAC_OUT level
-        level = loaded.dac_level
         log = run(folder, "model_dac", block_deck(settings, "klatick model DAC", "model_dac.sp",
-                                                  dac_control(level, vdd)), progress="model:")
+                                                  dac_control(loaded.dac_level, vdd)), progress="model:")
         values = printed(log, ["dac_code0", "dac_code63"])
         i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
 
+        # Ramp loop with the mirror at every grid point
+        (folder / "mirror").mkdir(exist_ok=True)
+        run(folder / "mirror", "model_loop", block_deck(settings, "klatick model ramp loop with the mirror",
+                                                        "model_loop.sp", loop_control(grid())), progress="model:")
+        c_ramp, tables = loop_parameters(read_loops(folder, "mirror", grid()), loaded, own,
+                                         i_base + LOADED_CODE * i_lsb)
+
         # Wake-up timing from the power control and the loop's first edge
+        # t_wake is an estimate, since the loop's enable rises 0.2 us before its clamp's release
+        # and not as the power control orders them. No figure of this bench uses it.
         run(folder, "model_power", block_deck(settings, "klatick model power control", "model_power.sp",
                                               power_control()), progress="model:")
         t_reset, t_release = read_power(folder, vdd)

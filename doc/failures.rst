@@ -843,3 +843,23 @@ the DAC sweep fell from 49.5 to 14.9 summed core-minutes, and the trim bench fro
 circuits changed between the runs, and so may have the machine's load. The budget of 200 is
 still missed.
 
+
+Model parameters from the mirror loop
+-------------------------------------
+
+The first model bench took every parameter from the ramp loop with the comparator block
+bench's 127 nA mirror in place of the DAC. At tt the model ran 1.4 to 1.9% fast at codes
+0, 32 and 63 (1.947% at code 0, against a limit of 2%). The mirror loop's period was
+935.1 ns, where the macro's was 958.4 ns at code 32. The extracted array puts all 158
+output drains and its straps on DAC_OUT, and X drags DAC_OUT up at every trip. The array
+current seen at DAC_OUT therefore runs from about 315 nA just after the restart down to
+103 nA in the ramp, and only its average over the period is the DAC's steady current. The
+mirror has neither the capacitance nor the idle units.
+
+Fix: a second loop with the trim DAC itself (switches and extracted array at code 32, the
+bias sink on GATE) runs at the corner's own temperature and supply. Its period was 957.5 ns
+at tt. c_ramp, V_trip and t_d at that point come from it, and the mirror loop at the nine
+grid points gives only the variation with temperature and supply. The tt error fell to
+0.713%, with the model 0.7% fast at codes 0 and 63 and 0.2% at code 32 (schematic blocks,
+extracted array, before trim). The idle units' share of the DAC_OUT capacitance changes
+with the code, which a period equation with one c_ramp cannot follow.

@@ -148,20 +148,31 @@ def parameter_text(scalars: Dict[str, float], tables: Dict[Tuple[float, float], 
     return "\n".join(lines) + "\n"
 
 
-def loop_parameters(standin: Dict[Tuple[float, float], LoopPoint], loaded: LoopPoint, own: Tuple[float, float]):
+def ramp_capacitance(loaded: LoopPoint, current: float) -> float:
+    """The DAC current times the loop's ramp time, over its trip."""
+    if _finite("DAC current", current) <= 0.0 or loaded.trip <= 0.0 or loaded.period <= loaded.delay:
+        raise ModelDataError(f"no ramp capacitance from {current:g} A, a {loaded.trip:g} V trip and a "
+                             f"{(loaded.period - loaded.delay) * 1e9:g} ns ramp")
+    return current * (loaded.period - loaded.delay) / loaded.trip
+
+
+def loop_parameters(standin: Dict[Tuple[float, float], LoopPoint], loaded: LoopPoint, own: Tuple[float, float],
+                    current: float):
     """(c_ramp, tables) from the loop with the DAC at the corner's own point and the mirror loop at every point.
 
-    c_ramp is the loaded loop's ramp charge over its trip. The mirror loop carries the tables'
-    variation with temperature and supply: V_trip scales with its ramp charge and t_d moves
-    with its delay, both taken against its own point, so the model repeats the loaded loop
-    there.
+    c_ramp is the DAC current that the model takes at the loaded loop's code, times the loaded
+    loop's ramp time, over its trip. The array's transient currents and their pull on GATE are
+    folded into it, so the model repeats the loaded loop at that code. The mirror loop carries
+    the tables' variation with temperature and supply: V_trip scales with its ramp charge and
+    t_d moves with its delay, both taken against its own point.
     """
     if own not in standin:
         raise ModelDataError(f"no loop run at the corner's own {own[0]:g} C and {own[1]:g} V")
-    for name, value in (("charge", loaded.charge), ("trip", loaded.trip), ("charge at the own point", standin[own].charge)):
+    for name, value in (("DAC current", current), ("trip", loaded.trip), ("ramp time", loaded.period - loaded.delay),
+                        ("charge at the own point", standin[own].charge)):
         if _finite(name, value) <= 0.0:
             raise ModelDataError(f"the loop's {name} reads {value:g}")
-    capacitance = loaded.charge / loaded.trip
+    capacitance = ramp_capacitance(loaded, current)
     tables = {key: (loaded.trip * point.charge / standin[own].charge, loaded.delay + point.delay - standin[own].delay)
               for key, point in standin.items()}
     return capacitance, tables

@@ -118,16 +118,18 @@ LOADED = LoopPoint(1e-6, 2 * CAPACITANCE * 0.4, 0.4, 20e-9, 25e-9, CURRENT, 0.55
 
 
 def test_loop_parameters_anchor_the_mirror_loop_on_the_loaded_one():
-    print("c_ramp and the own point from the loaded loop, the variation from the mirror loop")
-    capacitance, tables = loop_parameters(grid_points(), LOADED, (27.0, 1.2))
-    assert capacitance == pytest.approx(2 * CAPACITANCE)
+    print("c_ramp and the own point from the loaded loop and the DAC current, the variation from the mirror loop")
+    capacitance, tables = loop_parameters(grid_points(), LOADED, (27.0, 1.2), CURRENT)
+    assert capacitance == pytest.approx(CURRENT * 0.98e-6 / 0.4)
     assert tables[(27.0, 1.2)] == (pytest.approx(0.4), pytest.approx(20e-9))
     assert tables[(70.0, 1.32)] == (pytest.approx(0.4 * 1.070 / 1.027), pytest.approx(20.12e-9))
     assert tables[(0.0, 1.08)] == (pytest.approx(0.4 / 1.027), pytest.approx(19.88e-9))
     with pytest.raises(ModelDataError, match="own"):
-        loop_parameters(grid_points(), LOADED, (27.0, 1.25))
+        loop_parameters(grid_points(), LOADED, (27.0, 1.25), CURRENT)
     with pytest.raises(ModelDataError, match="trip"):
-        loop_parameters(grid_points(), LOADED._replace(trip=-0.4), (27.0, 1.2))
+        loop_parameters(grid_points(), LOADED._replace(trip=-0.4), (27.0, 1.2), CURRENT)
+    with pytest.raises(ModelDataError, match="DAC current"):
+        loop_parameters(grid_points(), LOADED, (27.0, 1.2), -CURRENT)
 
 
 def test_parameter_text_lists_every_entry_once():
