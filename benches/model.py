@@ -34,11 +34,12 @@ RAMP_WINDOW = (0.33e-12, 0.36e-12)
 # Code of the loop with the DAC
 LOADED_CODE = 32
 
-# Macro schedule: code 32 from wake-up for three periods, then 0 and 63 for two each
-# The first period after a change is up to 20% off, and the second is measured. Code 0 read
-# on its second period after code 32 agreed within 0.03% with code 0 from wake-up at ss_cold.
-SCHEDULE = [(4, 0), (6, 63)]
-LAST_RISE = 8
+# Macro schedule: code 32 from wake-up for two periods, then 0 and 63 for two each
+# The first period after a code change is up to 20% off, so the second is measured. The
+# second period after wake-up was within 0.02% of the third at tt, ss_cold and ff_hot, and
+# code 0 on its second period after code 32 within 0.03% of code 0 from wake-up at ss_cold.
+SCHEDULE = [(3, 0), (5, 63)]
+LAST_RISE = 7
 
 
 def block_deck(settings, title, fragment, control):

@@ -859,7 +859,13 @@ mirror has neither the capacitance nor the idle units.
 Fix: a second loop with the trim DAC itself (switches and extracted array at code 32, the
 bias sink on GATE) runs at the corner's own temperature and supply. Its period was 957.5 ns
 at tt. c_ramp, V_trip and t_d at that point come from it, and the mirror loop at the nine
-grid points gives only the variation with temperature and supply. The tt error fell to
-0.713%, with the model 0.7% fast at codes 0 and 63 and 0.2% at code 32 (schematic blocks,
-extracted array, before trim). The idle units' share of the DAC_OUT capacitance changes
-with the code, which a period equation with one c_ramp cannot follow.
+grid points gives only the variation with temperature and supply. c_ramp is the DAC's
+code-32 operating-point current times the loop's ramp time over its trip, since the loop's
+own average current read 0.5% under the operating point at ss_cold and made the model 0.6%
+fast at code 32. The tt error fell to 0.584% (schematic blocks, extracted array, before
+trim; the model page gives every corner).
+
+What remains is the code. V_trip itself moves with the DAC current, which the model's table
+over temperature and supply cannot follow. Loaded loops at codes 0 and 63, run outside the
+bench from its own deck at ss_cold (0 C, 1.08 V), read 0.3910 V at code 0, 0.3833 V at
+code 32 and 0.3815 V at code 63, and the model is 1.57% fast at code 0 there.
