@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.drift import NEXT_RISE, WAVES, bench_lines, code_lines  # noqa: E402
 from benches.macro import KIT_CELLS, MODELS, ROOT, RunError, deck, environment, run, write_spiceinit  # noqa: E402
-from measure.model import (CODES, SUPPLIES, TEMPERATURES, ModelDataError, agreement, dac_parameters,  # noqa: E402
-                           loop_parameters, loop_point, model_frequencies, parameter_text, printed,
-                           ramp_capacitance)
+from measure.model import (CODES, SUPPLIES, TEMPERATURES, ModelDataError, agreement, code_scales,  # noqa: E402
+                           dac_parameters, loop_parameters, loop_point, model_frequencies, parameter_text,
+                           printed, ramp_capacitance)
 from measure.trim import period_codes, settled_frequencies  # noqa: E402
 from measure.waveform import crossings, read_wrdata  # noqa: E402
 
@@ -25,14 +25,20 @@ MODEL_SOURCES = [ROOT / "model/klatick_model.sv", ROOT / "model/klatick_model_sw
 RELEASE = 0.3005e-6
 
 # OSC pulses of a loop run; the period between the last two is measured
-# The comparator also decides once at wake-up, before the pulse generator is armed.
-PULSES = 3
+# The mirror loop's second period after wake-up was 0.27% short at 127 fingers and 1.6% at
+# 158 at tt, and its third within 0.01% of the sixth. The loaded loop's second was within
+# 0.03% of its fifth.
+LOADED_PULSES = 3
+MIRROR_PULSES = 4
 
 # Loaded ramp capacitance that the design allows at tt, 27 C and 1.2 V (architecture, Principle)
 RAMP_WINDOW = (0.33e-12, 0.36e-12)
 
 # Code of the loop with the DAC
 LOADED_CODE = 32
+
+# Mirror fingers for the currents of codes 0 and 63, one unit each
+MIRROR_FINGERS = (95, 158)
 
 # Macro schedule: code 32 from wake-up for two periods, then 0 and 63 for two each
 # The first period after a code change is up to 20% off, so the second is measured. The
@@ -54,15 +60,19 @@ def block_deck(settings, title, fragment, control):
     return "\n".join(text) + "\n.end\n"
 
 
-def loop_control(points):
-    """One transient of the ramp loop at each temperature and supply given."""
+def loop_control(points, pulses, fingers=()):
+    """One transient of the ramp loop at each temperature and supply given, then at the last
+    point once for each given finger count of the mirror."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for number, (temp, vdd) in enumerate(points):
-        lines += [f'echo "model: ramp loop at {temp:g} C and {vdd:g} V"',
+    runs = [(point, None) for point in points] + [(points[-1], count) for count in fingers]
+    for number, ((temp, vdd), count) in enumerate(runs):
+        if count is not None:
+            lines += [f"alterparam fingers = {count}", "reset"]
+        lines += [f'echo "model: ramp loop at {temp:g} C and {vdd:g} V{f", {count} fingers" if count else ""}"',
                   f"option temp={temp:g}", f"alter VDD dc = {vdd:g}",
                   "delete all", "stop when v(osc_l) > 0.9", "tran 1n 20u 0 20n",
                   "let rises = 1",
-                  f"while rises lt {PULSES}",
+                  f"while rises lt {pulses}",
                   *["  " + line.replace("v(osc)", "v(osc_l)") for line in NEXT_RISE],
                   "  let rises = rises + 1",
                   "end",
@@ -117,13 +127,13 @@ def grid():
     return [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
 
 
-def read_loops(folder, name, points):
-    """Loop figures at every point of one loop run."""
+def read_loops(folder, name, points, pulses, first=0):
+    """Loop figures at every point of one loop run, from its given file on."""
     found = {}
-    for number, (temp, vdd) in enumerate(points):
+    for number, (temp, vdd) in enumerate(points, start=first):
         wave = read_wrdata(str(folder / name / f"loop_{number}.txt"))
         found[(temp, vdd)] = loop_point(wave.time, wave["ramp"], wave["cmp"], wave["discharge"], wave["osc_l"],
-                                        wave["i(vsense)"], wave["dac_out"], vdd, RELEASE, PULSES)
+                                        wave["i(vsense)"], wave["dac_out"], vdd, RELEASE, pulses)
     return found
 
 
@@ -177,8 +187,8 @@ def check():
         write_spiceinit(folder / "loaded")
         try:
             run(folder / "loaded", "model_loop", block_deck(settings, "klatick model check", "model_loop_dac.sp",
-                                                            loop_control([own])), progress="model:")
-            point = read_loops(folder, "loaded", [own])[own]
+                                                            loop_control([own], LOADED_PULSES)), progress="model:")
+            point = read_loops(folder, "loaded", [own], LOADED_PULSES)[own]
             log = run(folder, "model_dac", block_deck(settings, "klatick model check, DAC", "model_dac.sp",
                                                       dac_control(point.dac_level, own[1])), progress="model:")
             values = printed(log, ["dac_code0", "dac_code63"])
@@ -208,9 +218,10 @@ def main():
 
         # Ramp loop with the DAC at the corner's own point
         (folder / "loaded").mkdir(exist_ok=True)
-        run(folder / "loaded", "model_loop", block_deck(settings, "klatick model ramp loop with the DAC",
-                                                        "model_loop_dac.sp", loop_control([own])), progress="model:")
-        loaded = read_loops(folder, "loaded", [own])[own]
+        control = loop_control([own], LOADED_PULSES)
+        run(folder / "loaded", "model_loop",
+            block_deck(settings, "klatick model ramp loop with the DAC", "model_loop_dac.sp", control), progress="model:")
+        loaded = read_loops(folder, "loaded", [own], LOADED_PULSES)[own]
 
         # DAC currents at the loaded loop's DAC_OUT level
         log = run(folder, "model_dac", block_deck(settings, "klatick model DAC", "model_dac.sp",
@@ -218,12 +229,19 @@ def main():
         values = printed(log, ["dac_code0", "dac_code63"])
         i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
 
-        # Ramp loop with the mirror at every grid point
+        # Ramp loop with the mirror at every grid point, then at codes 0 and 63 at the own point
+        # The corner's own point comes last, so the finger runs follow it.
+        points = [point for point in grid() if point != own] + [own]
         (folder / "mirror").mkdir(exist_ok=True)
-        run(folder / "mirror", "model_loop", block_deck(settings, "klatick model ramp loop with the mirror",
-                                                        "model_loop.sp", loop_control(grid())), progress="model:")
-        c_ramp, tables = loop_parameters(read_loops(folder, "mirror", grid()), loaded, own,
-                                         i_base + LOADED_CODE * i_lsb)
+        control = loop_control(points, MIRROR_PULSES, MIRROR_FINGERS)
+        run(folder / "mirror", "model_loop",
+            block_deck(settings, "klatick model ramp loop with the mirror", "model_loop.sp", control), progress="model:")
+        mirror = read_loops(folder, "mirror", points, MIRROR_PULSES)
+        c_ramp, tables = loop_parameters(mirror, loaded, own, i_base + LOADED_CODE * i_lsb)
+        codes = {32: mirror[own]}
+        for number, code in enumerate((0, 63), start=len(points)):
+            codes[code] = read_loops(folder, "mirror", [own], MIRROR_PULSES, number)[own]
+        scales = code_scales(codes)
 
         # Wake-up timing from the power control and the loop's first edge
         # t_wake is an estimate, since the loop's enable rises 0.2 us before its clamp's release
@@ -238,8 +256,8 @@ def main():
                    "t_high": loaded.high_time}
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         parameters = folder / "model_parameters.txt"
-        parameters.write_text(parameter_text(scalars, tables, f"klatick model parameters, corner {corner}, "
-                                                              f"block runs in {folder}"))
+        parameters.write_text(parameter_text(scalars, tables, scales, f"klatick model parameters, corner "
+                                                                      f"{corner}, block runs in {folder}"))
         print(f"model: parameters written to {parameters}", file=sys.stderr)
 
         # Model, then the macro
@@ -260,6 +278,8 @@ def main():
     print(f"c_ramp_ff = {c_ramp * 1e15:.4f}")
     print(f"v_trip_v = {tables[own][0]:.5f}")
     print(f"t_d_ns = {tables[own][1] * 1e9:.3f}")
+    print(f"v_trip_scale_code0 = {scales[0]:.5f}")
+    print(f"v_trip_scale_code63 = {scales[63]:.5f}")
     print(f"t_high_ns = {loaded.high_time * 1e9:.3f}")
     print(f"t_reset_ns = {t_reset * 1e9:.2f}")
     print(f"t_wake_us = {t_wake * 1e6:.4f}")

@@ -131,8 +131,8 @@ def printed(text: str, names: Iterable[str]) -> Dict[str, float]:
 
 
 def parameter_text(scalars: Dict[str, float], tables: Dict[Tuple[float, float], Tuple[float, float]],
-                   title: str) -> str:
-    """The model's parameter file: scalars, then V_trip and t_d at every grid point."""
+                   scales: Dict[int, float], title: str) -> str:
+    """The model's parameter file: scalars, V_trip and t_d at every grid point, and the trip's code scales."""
     lines = [f"# {title}"]
     for name in SCALARS:
         if name not in scalars:
@@ -145,6 +145,10 @@ def parameter_text(scalars: Dict[str, float], tables: Dict[Tuple[float, float], 
             v_trip, delay = tables[(temp, vdd)]
             lines.append(f"v_trip {temp:g} {vdd:g} {_finite('v_trip', v_trip):.9e}")
             lines.append(f"t_d {temp:g} {vdd:g} {_finite('t_d', delay):.9e}")
+    for code in (0, 63):
+        if code not in scales:
+            raise ModelDataError(f"no trip scale at code {code}")
+        lines.append(f"v_trip_code {code} {_finite('the trip scale', scales[code]):.9e}")
     return "\n".join(lines) + "\n"
 
 
@@ -176,6 +180,27 @@ def loop_parameters(standin: Dict[Tuple[float, float], LoopPoint], loaded: LoopP
     tables = {key: (loaded.trip * point.charge / standin[own].charge, loaded.delay + point.delay - standin[own].delay)
               for key, point in standin.items()}
     return capacitance, tables
+
+
+def code_scales(points: Dict[int, LoopPoint]) -> Dict[int, float]:
+    """V_trip's scale at codes 0 and 63 against code 32, from mirror loops at the three codes' currents.
+
+    Each scale is the ramp charge at that code over the charge at code 32, with every ramp
+    time taken against the code-32 delay, so the mirror's own change of delay with its
+    current goes into the scale as well.
+    """
+    for code in (0, 32, 63):
+        if code not in points:
+            raise ModelDataError(f"no mirror loop at code {code}")
+    delay = points[32].delay
+
+    def charge(point):
+        value = point.current * (point.period - delay)
+        if not value > 0.0:
+            raise ModelDataError(f"the mirror loop's ramp charge reads {value:g} C")
+        return value
+
+    return {code: charge(points[code]) / charge(points[32]) for code in (0, 63)}
 
 
 def model_frequencies(text: str, codes: Iterable[int] = CODES) -> Dict[int, float]:

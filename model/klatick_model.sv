@@ -30,6 +30,10 @@ module klatick_model (
   real v_trip_table[0:Points*Points-1];
   real t_d_table[0:Points*Points-1];
 
+  // V_trip at codes 0 and 63 over V_trip at code 32, taken linearly between them
+  real scale_low;
+  real scale_high;
+
   // Operating point, from +temp (C) and +vdd (V)
   real temp_c = 27.0;
   real vdd = 1.2;
@@ -87,10 +91,11 @@ module klatick_model (
 
   // Read the parameter file, every entry required once
   // Scalars are lines "name value" in SI units (i_base, i_lsb, c_ramp, t_wake, t_reset,
-  // t_high), and the comparator's tables lines "v_trip C V value" and "t_d C V value".
+  // t_high), the comparator's tables lines "v_trip C V value" and "t_d C V value", and the
+  // trip's scale with the DAC current lines "v_trip_code 0 value" and "v_trip_code 63 value".
   // A word that begins with # starts a comment, which runs to the end of its line.
   // Reader state, kept in the module because Icarus crashes on a task's own string and array
-  int file, count, row, column, seen;
+  int file, count, row, column, seen, code;
   string key, comment;
   real temperature, supply, value;
   int filled[0:Points*Points-1];
@@ -105,6 +110,18 @@ module klatick_model (
       if (count != 1) break;
       if (key.substr(0, 0) == "#") begin
         void'($fgets(comment, file));
+      end else if (key == "v_trip_code") begin
+        count = $fscanf(file, "%d %f", code, value);
+        if (count != 2) $fatal(1, "klatick_model: v_trip_code needs a code and a value");
+        if (code == 0 && (seen & 64) == 0) begin
+          scale_low = value;
+          seen |= 64;
+        end else if (code == 63 && (seen & 128) == 0) begin
+          scale_high = value;
+          seen |= 128;
+        end else begin
+          $fatal(1, "klatick_model: v_trip_code %0d is not code 0 or 63, or is given twice", code);
+        end
       end else if (key == "v_trip" || key == "t_d") begin
         count = $fscanf(file, "%f %f %f", temperature, supply, value);
         if (count != 3) $fatal(1, "klatick_model: %s needs a temperature, a supply and a value", key);
@@ -146,21 +163,28 @@ module klatick_model (
       end
     end
     $fclose(file);
-    if (seen != 63) $fatal(1, "klatick_model: the parameter file %s lacks a scalar entry", parameter_file);
+    if ((seen & 63) != 63) $fatal(1, "klatick_model: the parameter file %s lacks a scalar entry", parameter_file);
+    if (seen != 255) $fatal(1, "klatick_model: the parameter file %s lacks v_trip_code 0 or 63", parameter_file);
     for (int k = 0; k < Points * Points; k++)
       if (filled[k] != 17)
         $fatal(1, "klatick_model: v_trip and t_d at %f C and %f V must each be given once",
                temperature_at(k / Points), supply_at(k % Points));
-    if (i_base <= 0.0 || i_lsb <= 0.0 || c_ramp <= 0.0 || t_high <= 0.0)
-      $fatal(1, "klatick_model: currents, capacitance and high time must be positive");
+    if (i_base <= 0.0 || i_lsb <= 0.0 || c_ramp <= 0.0 || t_high <= 0.0 || scale_low <= 0.0 || scale_high <= 0.0)
+      $fatal(1, "klatick_model: currents, capacitance, high time and trip scales must be positive");
     if (t_reset < 0.0 || t_wake <= t_reset)
       $fatal(1, "klatick_model: RESET_B must rise before the first OSC edge");
   endtask
 
+  // Trip scale at a code, 1 at code 32
+  function automatic real code_scale(input logic [5:0] code);
+    return code <= 32 ? scale_low + (1.0 - scale_low) * code / 32.0
+                      : 1.0 + (scale_high - 1.0) * (code - 32) / 31.0;
+  endfunction
+
   // Period of the present code, T = C_ramp V_trip / I_dac + t_d
   function automatic real period_of(input logic [5:0] code);
     i_dac = i_base + code * i_lsb;
-    v_trip = table_value(0, temp_c, vdd);
+    v_trip = table_value(0, temp_c, vdd) * code_scale(code);
     t_d = table_value(1, temp_c, vdd);
     period_s = c_ramp * v_trip / i_dac + t_d;
     frequency_hz = 1.0 / period_s;

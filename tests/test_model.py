@@ -10,6 +10,7 @@ from measure.model import SUPPLIES, TEMPERATURES, ModelDataError, model_frequenc
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/klatick_model.sv", ROOT / "model/klatick_model_sweep.sv"]
 SCALARS = {"i_base": 95e-9, "i_lsb": 1e-9, "c_ramp": 0.34e-12, "t_wake": 2e-6, "t_reset": 20e-9, "t_high": 25e-9}
+SCALES = {0: 1.03, 63: 0.98}
 
 
 def trip(temp, vdd):
@@ -20,8 +21,14 @@ def delay(temp, vdd):
     return 30e-9 - 0.1e-9 * temp + 10e-9 * (vdd - 1.2)
 
 
+def scale(code):
+    if code <= 32:
+        return SCALES[0] + (1.0 - SCALES[0]) * code / 32
+    return 1.0 + (SCALES[63] - 1.0) * (code - 32) / 31
+
+
 def formula(code, temp, vdd):
-    return 1.0 / (SCALARS["c_ramp"] * trip(temp, vdd) / (SCALARS["i_base"] + code * SCALARS["i_lsb"])
+    return 1.0 / (SCALARS["c_ramp"] * trip(temp, vdd) * scale(code) / (SCALARS["i_base"] + code * SCALARS["i_lsb"])
                   + delay(temp, vdd))
 
 
@@ -46,17 +53,17 @@ def sweep(program, parameters, temp, vdd, codes):
 
 def grid_text():
     tables = {(temp, vdd): (trip(temp, vdd), delay(temp, vdd)) for temp in TEMPERATURES for vdd in SUPPLIES}
-    return parameter_text(SCALARS, tables, "test parameters")
+    return parameter_text(SCALARS, tables, SCALES, "test parameters")
 
 
 def test_model_follows_the_period_equation(program, tmp_path):
-    print("codes 0, 32 and 63 at 70 C and 1.32 V, then between grid points at 13.5 C and 1.14 V")
+    print("codes 0, 16, 32, 48 and 63 at 70 C and 1.32 V, then between grid points at 13.5 C and 1.14 V")
     parameters = write(tmp_path, grid_text())
     for temp, vdd in ((70.0, 1.32), (13.5, 1.14)):
-        result = sweep(program, parameters, temp, vdd, [0, 32, 63])
+        result = sweep(program, parameters, temp, vdd, [0, 16, 32, 48, 63])
         assert result.returncode == 0, result.stdout + result.stderr
-        found = model_frequencies(result.stdout)
-        for code in (0, 32, 63):
+        found = model_frequencies(result.stdout, [0, 16, 32, 48, 63])
+        for code in (0, 16, 32, 48, 63):
             assert found[code] == pytest.approx(formula(code, temp, vdd), rel=1e-5)
 
 
@@ -74,6 +81,9 @@ def test_model_holds_the_edge_values_outside_the_grid(program, tmp_path):
      "must each be given once"),
     (lambda text: text.replace("v_trip 70 1.32", "v_trip 71 1.32"), "off the grid"),
     (lambda text: text.replace("c_ramp 3.4", "c_ramp x3.4"), "has no value"),
+    (lambda text: text.replace("v_trip_code 63", "v_trip_code 0"), "given twice"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("v_trip_code 0")),
+     "lacks v_trip_code"),
 ])
 def test_model_stops_on_a_bad_parameter_file(program, tmp_path, change, message):
     print(f"a parameter file that the model must refuse: {message}")

@@ -22,7 +22,7 @@ def run_folder(folder, vdd="1.08"):
     folder.mkdir(parents=True)
     tables = {(temp, supply): (0.35, 30e-9) for temp in TEMPERATURES for supply in SUPPLIES}
     path = folder / "model_parameters.txt"
-    path.write_text(parameter_text(SCALARS, tables, "test"))
+    path.write_text(parameter_text(SCALARS, tables, {0: 1.0, 63: 1.0}, "test"))
     (folder / "header.spice").write_text(f"* test\n.temp 0\n.param vdd={vdd}\n")
     return path
 

@@ -2,8 +2,8 @@
 
 import pytest
 
-from measure.model import (SUPPLIES, TEMPERATURES, LoopPoint, ModelDataError, agreement, dac_parameters,
-                           loop_parameters, loop_point, model_frequencies, parameter_text, printed)
+from measure.model import (SUPPLIES, TEMPERATURES, LoopPoint, ModelDataError, agreement, code_scales,
+                           dac_parameters, loop_parameters, loop_point, model_frequencies, parameter_text, printed)
 
 VDD = 1.2
 CURRENT = 127e-9
@@ -137,17 +137,38 @@ def test_parameter_text_lists_every_entry_once():
     scalars = {"i_base": 95e-9, "i_lsb": 1e-9, "c_ramp": CAPACITANCE, "t_wake": 1e-6, "t_reset": 1e-7,
                "t_high": 25e-9}
     tables = {(temp, vdd): (TRIP * (1 + temp / 1000), DELAY) for temp in TEMPERATURES for vdd in SUPPLIES}
-    lines = parameter_text(scalars, tables, "test").splitlines()
+    scales = {0: 1.02, 63: 0.995}
+    lines = parameter_text(scalars, tables, scales, "test").splitlines()
     assert lines[0] == "# test"
     assert [line.split()[0] for line in lines[1:7]] == list(scalars)
     assert sum(line.startswith("v_trip ") for line in lines) == 9
     assert sum(line.startswith("t_d ") for line in lines) == 9
     assert "v_trip 70 1.32 3.745000000e-01" in lines
+    assert lines[-2:] == ["v_trip_code 0 1.020000000e+00", "v_trip_code 63 9.950000000e-01"]
     with pytest.raises(ModelDataError, match="t_high"):
-        parameter_text({name: value for name, value in scalars.items() if name != "t_high"}, tables, "test")
+        parameter_text({name: value for name, value in scalars.items() if name != "t_high"}, tables, scales, "test")
+    with pytest.raises(ModelDataError, match="code 63"):
+        parameter_text(scalars, tables, {0: 1.02}, "test")
     del tables[(0.0, 1.08)]
     with pytest.raises(ModelDataError, match="0 C and 1.08 V"):
-        parameter_text(scalars, tables, "test")
+        parameter_text(scalars, tables, scales, "test")
+
+
+def test_code_scales_take_each_charge_against_code_32():
+    print("2% more charge at code 0 and 1% less at code 63, each with a delay 5 ns off code 32's")
+    ramp = 0.9e-6
+    points = {32: LoopPoint(ramp + DELAY, 0.0, TRIP, DELAY, 25e-9, CURRENT, 0.55, 1e-6)}
+    points[0] = points[32]._replace(current=95e-9, period=1.02 * ramp * CURRENT / 95e-9 + DELAY, delay=DELAY - 5e-9)
+    points[63] = points[32]._replace(current=158e-9, period=0.99 * ramp * CURRENT / 158e-9 + DELAY,
+                                     delay=DELAY + 5e-9)
+    scales = code_scales(points)
+    assert scales == {0: pytest.approx(1.02, rel=1e-9), 63: pytest.approx(0.99, rel=1e-9)}
+    swapped = code_scales({0: points[63], 32: points[32], 63: points[0]})
+    assert swapped == {0: pytest.approx(0.99, rel=1e-9), 63: pytest.approx(1.02, rel=1e-9)}
+    with pytest.raises(ModelDataError, match="code 63"):
+        code_scales({0: points[0], 32: points[32]})
+    with pytest.raises(ModelDataError, match="charge"):
+        code_scales({**points, 0: points[0]._replace(current=-95e-9)})
 
 
 def test_model_frequencies_need_every_code():

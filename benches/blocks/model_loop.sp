@@ -11,9 +11,12 @@ CBIAS GATE 0 0.5p
 * Mirror of 127 nA in place of the trim DAC at code 32
 * Fingers of the DAC unit's size with the array's junction areas; the array's 50 pF of
 * gate load is lumped. The idle groups' 63 drains and the array's straps add about 50 fF
-* on DAC_OUT, which slows X at the trip. VSENSE reads the mirror current.
+* on DAC_OUT, which slows X at the trip. VSENSE reads the mirror current. The model bench
+* sets 95 and 158 fingers for codes 0 and 63.
+.param fingers=127
 XDIODE GATE GATE VDD VDD sg13_lv_pmos w=15u l=40u ng=25
-XDAC DAC_DRAIN GATE VDD VDD sg13_lv_pmos w=76.2u l=40u ng=127 ad=25.9p as=25.9p pd=239u ps=239u
+XDAC DAC_DRAIN GATE VDD VDD sg13_lv_pmos w={0.6u*fingers} l=40u ng={fingers} ad={0.204p*fingers} as={0.204p*fingers}
++ pd={1.88u*fingers} ps={1.88u*fingers}
 VSENSE DAC_DRAIN DAC_OUT 0
 CGATE GATE VDD 50p
 
