@@ -862,10 +862,14 @@ at tt. c_ramp, V_trip and t_d at that point come from it, and the mirror loop at
 grid points gives only the variation with temperature and supply. c_ramp is the DAC's
 code-32 operating-point current times the loop's ramp time over its trip, since the loop's
 own average current read 0.5% under the operating point at ss_cold and made the model 0.6%
-fast at code 32. The tt error fell to 0.584% (schematic blocks, extracted array, before
-trim; the model page gives every corner).
+fast at code 32. The errors fell to 0.589% at tt, 1.596% at ss_cold and 0.758% at ff_hot
+(schematic blocks, extracted array, before trim).
 
-What remains is the code. V_trip itself moves with the DAC current, which the model's table
-over temperature and supply cannot follow. Loaded loops at codes 0 and 63, run outside the
+The rest came from the code. V_trip itself moves with the DAC current, which a table over
+temperature and supply cannot follow. Loaded loops at codes 0 and 63, run outside the
 bench from its own deck at ss_cold (0 C, 1.08 V), read 0.3910 V at code 0, 0.3833 V at
-code 32 and 0.3815 V at code 63, and the model is 1.57% fast at code 0 there.
+code 32 and 0.3815 V at code 63. The model now scales V_trip linearly in code between its
+values at codes 0, 32 and 63, taken from mirror loops with 95, 127 and 158 fingers at the
+corner's own point. Those loops must be read on their third period, since the second was
+still 1.6% short at 158 fingers at tt. The worst errors are now 0.630% at tt, 0.425% at
+ss_cold and 0.134% at ff_hot (model page).

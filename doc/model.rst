@@ -4,10 +4,13 @@ Real-number model
 The model (``model/klatick_model.sv``) gives OSC against trim code, temperature and supply
 from the period equation of the architecture's principle:
 
-    T = c_ramp v_trip(T, VDD) / (i_base + code i_lsb) + t_d(T, VDD)
+    T = c_ramp v_trip(T, VDD) s(code) / (i_base + code i_lsb) + t_d(T, VDD)
 
 v_trip and t_d are tables at 0, 27 and 70 C by 1.08, 1.2 and 1.32 V. The model interpolates
-them bilinearly and holds their edge values outside the grid. It also follows the enable
+them bilinearly and holds their edge values outside the grid. The trip scale s is 1 at code
+32 and runs linearly to its own values at codes 0 and 63. It is there because the input
+device's overdrive at the trip depends on the DAC current it carries, so V_trip rises as the
+code falls. It also follows the enable
 sequence. RESET_B rises t_reset after EN, the first OSC edge comes t_wake after EN, every
 pulse lasts t_high, and a falling EN stops the oscillator only once the pulse in progress
 has ended. The period is taken afresh at every falling OSC edge, so a code change acts on
@@ -33,23 +36,26 @@ The model bench writes the parameter file at every sign-off corner from block ru
 own at that corner. Every block comes from sign-off's netlist, so the trim array is the
 extracted one and the rest are schematics.
 
-=========  =====  ==========================================================================
-Entry      Unit   Block run it comes from
-=========  =====  ==========================================================================
-i_base     A      DAC (switches and array, bias sink on GATE) at code 0, operating point with
-                  DAC_OUT held at the loaded loop's average level
-i_lsb      A      (I(63) - I(0)) / 63 from the same run
-c_ramp     F      Loaded loop at code 32 at the corner's own temperature and supply: the model's
-                  code-32 current times the ramp time over the trip
-v_trip     V      Ramp level at the CMP decision in the loaded loop, scaled at every other grid
-                  point by the mirror loop's ramp charge against its own point
-t_d        s      CMP decision to the discharge switch's release in the loaded loop, moved at
-                  every other grid point by the mirror loop's delay against its own point
-t_high     s      OSC_L high time in the loaded loop
-t_reset    s      Power control alone, EN rising to RESET_B rising
-t_wake     s      Power control's clamp release after EN, plus the loaded loop's first OSC edge
-                  after its own clamp release
-=========  =====  ==========================================================================
+===========  =====  ==========================================================================
+Entry        Unit   Block run it comes from
+===========  =====  ==========================================================================
+i_base       A      DAC (switches and array, bias sink on GATE) at code 0, operating point with
+                    DAC_OUT held at the loaded loop's average level
+i_lsb        A      (I(63) - I(0)) / 63 from the same run
+c_ramp       F      Loaded loop at code 32 at the corner's own temperature and supply: the model's
+                    code-32 current times the ramp time over the trip
+v_trip       V      Ramp level at the CMP decision in the loaded loop, scaled at every other grid
+                    point by the mirror loop's ramp charge against its own point
+t_d          s      CMP decision to the discharge switch's release in the loaded loop, moved at
+                    every other grid point by the mirror loop's delay against its own point
+v_trip_code  1      Mirror loop at the corner's own point with 95 and 158 fingers against 127: the
+                    ramp charge at codes 0 and 63 over that at code 32, every ramp time taken
+                    against the code-32 delay
+t_high       s      OSC_L high time in the loaded loop
+t_reset      s      Power control alone, EN rising to RESET_B rising
+t_wake       s      Power control's clamp release after EN, plus the loaded loop's first OSC edge
+                    after its own clamp release
+===========  =====  ==========================================================================
 
 The loaded loop closes the divider reference, the comparator, the ramp and the pulse
 generator on the trim DAC itself at code 32. The mirror loop replaces the DAC with the
@@ -66,8 +72,9 @@ does. t_d holds what does not, which is mostly the pulse generator and the disch
 Note that t_wake is an estimate. The loop's enable rises 0.2 us before its clamp's release,
 not in the power control's order, and no figure of the model bench uses t_wake.
 
-Every parameter line is ``name value`` in SI units, and every table line ``v_trip C V value``
-or ``t_d C V value``. A word that begins with ``#`` starts a comment, which runs to the end
+Every parameter line is ``name value`` in SI units, every table line ``v_trip C V value``
+or ``t_d C V value``, and the two trip scales ``v_trip_code 0 value`` and
+``v_trip_code 63 value``. A word that begins with ``#`` starts a comment, which runs to the end
 of its line. The bench's file begins with a comment that names its corner and run folder.
 
 Running the model
@@ -101,56 +108,55 @@ the run folder of its parameters.
 Results
 -------
 
-The three runs named above, made at commit 0843097, give the figures below. The blocks
+The three runs named above, made at commit a2aef13, give the figures below. The blocks
 are schematics and the trim array is extracted, and every frequency is before trim. The
 model frequencies are model figures; the transistor frequencies come from klatick_core
 in the same run.
 
-=========  ===========  ==========  ===========  ==========  ========  ===========  ============
-Corner     i_base (nA)  i_lsb (nA)  c_ramp (fF)  V_trip (V)  t_d (ns)  t_high (ns)  t_reset (ns)
-=========  ===========  ==========  ===========  ==========  ========  ===========  ============
-tt         94.950       1.0022      340.11       0.34803     25.78     22.71        19.39
-ss_cold    94.877       1.0004      385.62       0.38327     36.31     31.85        25.92
-ff_hot     95.732       1.0133      308.37       0.31684     21.47     17.93        18.17
-=========  ===========  ==========  ===========  ==========  ========  ===========  ============
+=========  ===========  ==========  ===========  ==========  ========  ==========  ===========
+Corner     i_base (nA)  i_lsb (nA)  c_ramp (fF)  V_trip (V)  t_d (ns)  s(0)        s(63)
+=========  ===========  ==========  ===========  ==========  ========  ==========  ===========
+tt         94.950       1.0022      340.11       0.34803     25.78     0.99958     1.00643
+ss_cold    94.877       1.0004      385.62       0.38327     36.31     1.01193     1.00406
+ff_hot     95.732       1.0133      308.37       0.31684     21.47     1.00457     0.99130
+=========  ===========  ==========  ===========  ==========  ========  ==========  ===========
 
-V_trip and t_d are given at the corner's own temperature and supply. t_wake reads 1.82 us
-at tt, 2.37 us at ss_cold and 1.34 us at ff_hot.
+V_trip and t_d are given at the corner's own temperature and supply. t_high reads 22.71,
+31.85 and 17.93 ns, t_reset 19.39, 25.92 and 18.17 ns, and t_wake 1.82, 2.37 and 1.34 us at
+tt, ss_cold and ff_hot.
 
-=========  ====  ==================  =========================  =========
-Corner     Code  Model (MHz)         Transistors (MHz)          Error (%)
-=========  ====  ==================  =========================  =========
-tt         0     0.78589             0.78129                    0.589
-tt         32    1.0442              1.0432                     0.096
-tt         63    1.2911              1.2837                     0.576
-ss_cold    0     0.62732             0.61747                    1.596
-ss_cold    32    0.83259             0.83122                    0.165
-ss_cold    63    1.0285              1.0273                     0.117
-ff_hot     0     0.95964             0.95408                    0.583
-ff_hot     32    1.2758              1.2751                     0.055
-ff_hot     63    1.5779              1.5899                     0.758
-=========  ====  ==================  =========================  =========
+=========  ====  ===========  =================  =========
+Corner     Code  Model (MHz)  Transistors (MHz)  Error (%)
+=========  ====  ===========  =================  =========
+tt         0     0.786216     0.781293           0.630
+tt         32    1.044185     1.043206           0.094
+tt         63    1.283099     1.283732           0.049
+ss_cold    0     0.620094     0.617467           0.425
+ss_cold    32    0.832587     0.831222           0.164
+ss_cold    63    1.024466     1.027286           0.275
+ff_hot     0     0.955365     0.954083           0.134
+ff_hot     32    1.275775     1.275078           0.055
+ff_hot     63    1.591252     1.589939           0.083
+=========  ====  ===========  =================  =========
 
-The worst figure, error_pct, is 0.589% at tt, 1.596% at ss_cold and 0.758% at ff_hot,
+The worst figure, error_pct, is 0.630% at tt, 0.425% at ss_cold and 0.134% at ff_hot,
 against 2%. Code 32 agrees within 0.17% at every corner, because c_ramp comes from a loop
-at that code. At the ends of the range the trip voltage itself moves with the DAC current,
-which a table over temperature and supply cannot follow. At ss_cold, 0 C and 1.08 V, loops
-with the DAC at codes 0 and 63 read 0.3910 V and 0.3815 V against 0.3833 V at code 32, so
-the model is fast at code 0 there.
+at that code. Without the trip scale the model was 1.60% fast at ss_cold and code 0 (the
+design failures, model parameters from the mirror loop).
 
 The model bench compares the model with the transistors at each corner's own temperature
 and supply only. At the other points of the curves the model carries the mirror loop's
 variation with temperature and supply, and no run holds it to the transistors there. The
-curves give code 32 at 1.024, 1.044 and 1.051 MHz at 0, 27 and 70 C at tt, and a span of
-0.56% from 1.08 to 1.32 V at 27 C (model figures, parameters from the tt run above).
+curves give code 32 at 1.028, 1.044 and 1.054 MHz at 0, 27 and 70 C at tt, and a span of
+0.59% from 1.08 to 1.32 V at 27 C (model figures, parameters from the tt run above).
 
 Cost
 ----
 
-One run of the model bench took 179 s of CPU at tt, 162 s at ss_cold and 165 s at ff_hot
-(user plus system of the ``signoff sim`` commands above, one thread). The macro run takes
-a little over half of it and each loop about a fifth. The fault's check takes about 35 s.
-The bench's ``minutes`` is 10, so a slow machine has room.
+One run of the model bench took 133 s of CPU at tt, 159 s at ss_cold and 149 s at ff_hot
+(user plus system of the ``signoff sim`` commands above, one thread). At tt the macro run
+took 64 s of it, the mirror loop's eleven runs 42 s and the loaded loop 20 s. The fault's check takes about 35 s. The bench's ``minutes`` is 10, so a slow machine
+has room.
 
 Planted fault
 -------------
