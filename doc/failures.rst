@@ -859,3 +859,33 @@ the DAC sweep fell from 49.5 to 14.9 summed core-minutes, and the trim bench fro
 circuits changed between the runs, and so may have the machine's load. The budget of 200 is
 still missed.
 
+
+Model parameters from the mirror loop
+-------------------------------------
+
+The first model bench took every parameter from the ramp loop with the comparator block
+bench's 127 nA mirror in place of the DAC. At tt the model ran 1.4 to 1.9% fast at codes
+0, 32 and 63 (1.947% at code 0, against a limit of 2%). The mirror loop's period was
+935.1 ns, where the macro's was 958.4 ns at code 32. The extracted array puts all 158
+output drains and its straps on DAC_OUT, and X drags DAC_OUT up at every trip. The array
+current seen at DAC_OUT therefore runs from about 315 nA just after the restart down to
+103 nA in the ramp, and only its average over the period is the DAC's steady current. The
+mirror has neither the capacitance nor the idle units.
+
+Fix: a second loop with the trim DAC itself (switches and extracted array at code 32, the
+bias sink on GATE) runs at the corner's own temperature and supply. Its period was 957.5 ns
+at tt. c_ramp, V_trip and t_d at that point come from it, and the mirror loop at the nine
+grid points gives only the variation with temperature and supply. c_ramp is the DAC's
+code-32 operating-point current times the loop's ramp time over its trip, since the loop's
+own average current read 0.5% under the operating point at ss_cold and made the model 0.6%
+fast at code 32. The errors fell to 0.589% at tt, 1.596% at ss_cold and 0.758% at ff_hot
+(schematic blocks, extracted array, before trim).
+
+The rest came from the code. V_trip itself moves with the DAC current, which a table over
+temperature and supply cannot follow. Loaded loops at codes 0 and 63, run outside the
+bench from its own deck at ss_cold (0 C, 1.08 V), read 0.3910 V at code 0, 0.3833 V at
+code 32 and 0.3815 V at code 63. The model now scales V_trip linearly in code between its
+values at codes 0, 32 and 63, taken from mirror loops with 95, 127 and 158 fingers at the
+corner's own point. Those loops must be read on their third period, since the second was
+still 1.6% short at 158 fingers at tt. The worst errors are now 0.630% at tt, 0.425% at
+ss_cold and 0.134% at ff_hot (model page).
