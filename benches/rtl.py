@@ -22,7 +22,7 @@ RESET_BENCH = ROOT / "tests" / "klatick_reset_tb.sv"
 
 # The model's design-centre parameters at tt, 27 C and 1.2 V, typed from the plan (95 nA base
 # current, 1 nA steps, 0.315 pF ramp, V_trip 0.375 V, 50 ns loop delay, 40 ns pulse, first OSC
-# edge at 1 us). They come from no run, and the model's reader takes no comment lines.
+# edge at 1 us). They come from no run.
 DESIGN_CENTRE = ROOT / "tests" / "cases" / "model_design_centre.txt"
 
 # Icarus reports every ifnone path of the kit's cell models, which still simulate
