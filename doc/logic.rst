@@ -48,8 +48,8 @@ simulated time and counted as a failure.
 The model's parameters for the bench are in ``tests/cases/model_design_centre.txt``. These
 are the plan's design-centre values at tt, 27 C and 1.2 V (95 nA base current, 1 nA steps,
 0.315 pF on the ramp, V_trip 0.375 V, 50 ns loop delay, 40 ns pulses, RESET_B released at
-0.2 us and the first OSC edge at 1 us), not the figures of any run. Note that the model's
-reader accepts no comment lines, so the file holds only its entries.
+0.2 us and the first OSC edge at 1 us, with no trip scale across the codes), not the
+figures of any run. The file's first line says so.
 
 The reset test
 --------------
