@@ -116,8 +116,10 @@ def read_model_curves(path):
     with path.open() as handle:
         for row in csv.DictReader(handle):
             try:
+                if row["figure"] != "model":
+                    raise PlotError(f"{path}: a row is labelled {row['figure']}, not model")
                 key = (row["corner"], float(row["temp_c"]))
-                curves.setdefault(key, []).append((int(row["code"]), float(row["f_mhz"])))
+                curves.setdefault(key, []).append((int(row["code"]), float(row["frequency_mhz"])))
             except (KeyError, ValueError) as error:
                 raise PlotError(f"{path}: unreadable row {row}") from error
     if not curves:
@@ -189,7 +191,7 @@ def main():
         plot_dnl(array, arguments.out / "dnl.png", run)
 
         print("plot_datasheet: frequency against code", flush=True)
-        curves = read_model_curves(arguments.model / "codes.csv")
+        curves = read_model_curves(arguments.model / "frequency_code.csv")
         plot_codes(curves, macro, arguments.out / "codes.png", run, arguments.model_run)
     except (PlotError, OSError, KeyError, ValueError) as error:
         sys.exit(f"plot_datasheet: {error}")
