@@ -71,14 +71,18 @@ XN0T STACK0B TRIM0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 XP0A OFF0 ENABLE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XP0T OFF0 TRIM0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Wake-up charge cancellation. When a group turns on, its rail rises from VSS to VDD and the
+* Charge cancellation. When a group turns on, its rail rises from VSS to VDD and the
 * units' channel and overlap charge lifts GATE, which only the 25 nA diode restores (tau near
-* 25 us). Each group's driver output falls at that moment, so devices with gate on GATE and
+* 29 us). Each group's driver output falls at that moment, so devices with gate on GATE and
 * source and drain on that output return the same charge. Half a device per unit, each 0.64 um
-* wide against the unit's 0.6 um, leaves 0.03 mV at wake-up and 0.02 mV at code changes at tt,
-* ss and ff (DAC block transient with DAC_OUT held at 0.6 V, code 32, before the six wake-up
-* devices below were added). Note that 0.6 um leaves +1 mV and 0.72 um -1.7 mV, and 1 mV on GATE
+* wide against the unit's 0.6 um, leaves 0.03 mV at wake-up (DAC block transient with DAC_OUT
+* held at 0.6 V, code 32). Note that 0.6 um leaves +1 mV and 0.72 um -1.7 mV, and 1 mV on GATE
 * moves every DAC current by about 3%.
+* In the running macro the groups 3 to 5 cancelled about 38 aC a unit too much at ss_cold and at
+* ff_hot, and the groups 1 and 2 did not (GATE held by a source, charge of each code change; 20 aC
+* is 1 uV on GATE). Most of their devices are therefore 0.63 um wide, and the 0.635 and 0.64 um
+* devices of the groups 1, 2, 3 and 5 set each group's remainder so that the bounding code changes
+* cancel.
 
 * base, 47.5 units
 XCBASE_0 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
@@ -145,45 +149,48 @@ XCWAKE_5 OFF_BASE GATE OFF_BASE VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p a
 * group 5, 16 units
 XC5_0 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 XC5_1 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_2 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_3 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_4 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_5 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_6 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_7 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_8 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_9 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_10 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_11 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_12 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_13 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_14 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC5_15 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC5_2 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.635u l=40u ng=1 ad=0.2159p as=0.2159p pd=1.95u ps=1.95u
+XC5_3 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_4 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_5 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_6 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_7 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_8 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_9 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_10 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_11 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_12 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_13 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_14 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC5_15 OFF5 GATE OFF5 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
 
 * group 4, 8 units
-XC4_0 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_1 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_2 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_3 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_4 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_5 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_6 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC4_7 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC4_0 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_1 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_2 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_3 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_4 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_5 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_6 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC4_7 OFF4 GATE OFF4 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
 
 * group 3, 4 units
-XC3_0 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC3_1 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC3_2 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC3_3 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC3_0 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.635u l=40u ng=1 ad=0.2159p as=0.2159p pd=1.95u ps=1.95u
+XC3_1 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC3_2 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
+XC3_3 OFF3 GATE OFF3 VDD sg13_lv_pmos w=0.63u l=40u ng=1 ad=0.2142p as=0.2142p pd=1.94u ps=1.94u
 
 * group 2, 2 units
 XC2_0 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XC2_1 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
+XC2_1 OFF2 GATE OFF2 VDD sg13_lv_pmos w=0.635u l=40u ng=1 ad=0.2159p as=0.2159p pd=1.95u ps=1.95u
 
 * group 1, 1 units
 XC1_0 OFF1 GATE OFF1 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
 
-* group 0, 0.5 units
-XC0_HALF OFF0 GATE OFF0 VDD sg13_lv_pmos w=0.32u l=40u ng=1 ad=0.1088p as=0.1088p pd=1.32u ps=1.32u $ half unit
+* group 0, one unit of charge
+* A half-width device, 0.32/40 um, carries a narrow channel whose threshold moves with the corner,
+* so group 0 was left at +13 uV on GATE at ss_cold and -11 uV at ff_hot. A full-width device at a
+* shorter length tracks the units, and 17 um leaves 1 to 3 uV at tt, ss_cold and ff_hot.
+XC0_SHORT OFF0 GATE OFF0 VDD sg13_lv_pmos w=0.64u l=17u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ one unit of charge
 
 .ends trim_switches
