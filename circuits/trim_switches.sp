@@ -190,7 +190,8 @@ XC1_0 OFF1 GATE OFF1 VDD sg13_lv_pmos w=0.64u l=40u ng=1 ad=0.2176p as=0.2176p p
 * group 0, one unit of charge
 * A half-width device, 0.32/40 um, carries a narrow channel whose threshold moves with the corner,
 * so group 0 was left at +13 uV on GATE at ss_cold and -11 uV at ff_hot. A full-width device at a
-* shorter length tracks the units, and 17 um leaves 1 to 3 uV at tt, ss_cold and ff_hot.
+* shorter length tracks the units, and 17 um leaves +1.0, -0.7 and -2.7 uV at ss_cold, tt and
+* ff_hot (single devices with GATE held).
 XC0_SHORT OFF0 GATE OFF0 VDD sg13_lv_pmos w=0.64u l=17u ng=1 ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ one unit of charge
 
 .ends trim_switches

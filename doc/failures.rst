@@ -843,3 +843,89 @@ the DAC sweep fell from 49.5 to 14.9 summed core-minutes, and the trim bench fro
 circuits changed between the runs, and so may have the machine's load. The budget of 200 is
 still missed.
 
+
+GATE offset left by each code change
+------------------------------------
+
+In the trim bench at ss_cold (nominal models, schematic blocks, extracted array, before trim)
+the stepping run read the 3 to 4 step 1.10 to 1.11%, against 1.061 to 1.062% from two runs
+that each held one code from wake-up. Every code change left an offset on GATE, which then
+decays with GATE's time constant (about 29 us) and still holds during the measured second
+period. Two terms add up. The wake-up residue makes GATE creep by about -10 uV a period at
+ss_cold over the first codes, and each change adds a step of its own.
+
+To see where the charge goes, ``benches/blocks/gate_charge.sp`` holds GATE with a source at
+its own operating point and runs the trim bench's bounding codes, then 32 and 0, three
+periods each. The charge of a change is the source's charge averaged over the last period
+of the new code less that of the old one, with each code's DC current taken out. A 1 mV
+step of the hold at the end gives GATE's capacitance, 19.96 pF at ss_cold and 21.3 pF at
+ff_hot, so 20 aC is 1 uV. The change's charge is complete within its first period, so the
+dip of DAC_OUT while the new units fill their channels returns all it takes. DAC_OUT's
+period average rises 0.4 mV per unit of code (0.657 V at code 0, 0.678 V at code 63, ss_cold).
+
+Single devices with GATE held (kit models, no mismatch) give the charge that each part
+moves. A unit behind its own 0.15/5 um switch moves 2.401, 2.443 and 2.464 fC at ss_cold, tt
+and ff_hot, and half a 0.64/40 um compensation device 2.398, 2.437 and 2.463 fC, so the
+groups 1 to 5 balance within 6 aC per unit at every corner. Group 0's 0.32/40 um half device
+moves 2.107, 2.344 and 2.687 fC instead, because its narrow channel's threshold moves with
+the corner. A 0.64/17 um device moves 2.382, 2.457 and 2.521 fC, within 57 aC of the unit.
+
+Fitted per group from the held runs, the macro adds to this a surplus of cancellation of
+33 to 47 aC per unit in the groups 3 to 5 at both corners, but almost none in the groups 1
+and 2, and an asymmetry of 20 to 60 aC between a group's turning on and turning off that
+repeats at both corners. Neither was traced to a single element. The extracted couplings
+of the source rails onto GATE (0.05 to 0.87 fF) lift GATE and so cannot explain the surplus.
+
+GATE offset of each change with GATE held, in uV (``signoff sim`` of a copy of the
+configuration whose trim bench runs ``benches/blocks/gate_charge.sp``, ``--samples 0``):
+
+========  ===============  ===============  ==================
+Change    Before, ss_cold  Before, ff_hot   Attempt 1, ss_cold
+========  ===============  ===============  ==================
+0 to 1    13.4             -11.2            -0.6
+1 to 2    -18.0            8.6              -0.3
+3 to 4    -20.2            9.0              -2.2
+7 to 8    -28.8            1.9              -11.4
+15 to 16  -37.0            -5.2             -19.7
+31 to 32  -23.8            8.9              -6.1
+4 to 7    12.5             -11.5            2.9
+16 to 31  -1.0             -30.5            14.2
+32 to 63  -37.9            -63.8            10.9
+========  ===============  ===============  ==================
+
+Attempt 1: group 0's device became 0.64/17 um, and every device of the groups 1 to 5 0.63 um
+instead of 0.64 um. Group 0 and the small changes came within 2.2 uV, but the groups 1 and
+2 now cancelled too little, and the carries 7 to 8 and 15 to 16 still read -11.4 and -19.7 uV.
+
+Attempt 2: the groups 1 and 2 went back to 0.64 um (one device at 0.635 um in group 2), and
+one device in group 3 and three in group 5 are 0.635 or 0.64 um, chosen from the per-group
+charges at ss_cold and those at ff_hot predicted from the single-device figures. The
+predicted offsets at ss_cold are within 4.3 uV for every bounding change but 15 to 16
+(-7.4 uV), where the asymmetry is left.
+
+Result of attempt 2 at ss_cold (nominal models, schematic blocks, extracted array, before
+trim). The settle deck holds each code for six periods with GATE free, and the offset of a
+change is read from GATE at the OSC rises, each side fitted to a line over its settled
+periods (``signoff sim`` of a copy of the configuration whose trim bench runs that deck):
+
+========  ===========  ===========
+Change    Before (uV)  After (uV)
+========  ===========  ===========
+0 to 1    12.9         0.9
+1 to 3    -1.8         -1.9
+3 to 4    -13.4        0.6
+4 to 31   -33.4        -4.8
+31 to 32  -24.9        -7.7
+32 to 63  -36.9        -6.5
+========  ===========  ===========
+
+The trim bench (``signoff sim signoff/klatick.toml trim --corner ss_cold --samples 0``) now
+gives steps of 1.128% (0 to 1), 1.118%, 1.076% (3 to 4), 1.011%, 0.913% and 0.766% (31 to 32).
+Its code 3 reads 0.639074 MHz and its code 4 0.645947 MHz, and runs that hold code 3 or code 4
+from wake-up read 0.639074 and 0.645950 MHz at the same OSC rises, so the code changes no
+longer bias the steps. Compared at equal rises (10 to 19), the held codes give a 3 to 4 step of
+1.044 to 1.052%, so the trim bench still reads 0.028% high. That is the wake-up creep of GATE
+over the two periods between the measurements (0.639074 to 0.639255 MHz in the run that holds
+code 3), which the wake-up devices on OFF_BASE leave at -9 uV a period at ss_cold. Not mended.
+The held-code step itself fell from 1.061 to 1.048% because a run that wakes up at code 3
+also switches the groups 0 and 1 at wake-up, and group 0 now cancels its charge.
