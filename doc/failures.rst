@@ -929,3 +929,27 @@ over the two periods between the measurements (0.639074 to 0.639255 MHz in the r
 code 3), which the wake-up devices on OFF_BASE leave at -9 uV a period at ss_cold. Not mended.
 The held-code step itself fell from 1.061 to 1.048% because a run that wakes up at code 3
 also switches the groups 0 and 1 at wake-up, and group 0 now cancels its charge.
+
+The settle deck after attempt 2 at the other corners (same method, offsets in uV):
+
+========  ======  =======
+Change    tt      ff_hot
+========  ======  =======
+0 to 1    -1.0    -2.2
+1 to 3    -1.9    -1.8
+3 to 4    1.2     2.5
+4 to 31   -9.2    -15.2
+31 to 32  -8.9    -8.9
+32 to 63  -10.9   -17.3
+========  ======  =======
+
+The step 31 to 32 still leaves -8 to -9 uV at all three corners, about 0.02% of frequency,
+and so misses the 3 uV aim. Because it is the same at every corner, two more of group 5's
+0.64 um devices at 0.63 um (about 150 aC less cancellation) should take most of it out; this
+was not run. The wake-up creep was not touched, nor the devices on OFF_BASE. A run that wakes
+up at code 0, as the trim bench does, switches only the base group and sees the same kick as
+before. At a code where group 5 is on, as in the top and wake benches at code 32, group 5
+now cancels about 1.1 fC less at wake-up, so GATE starts about 55 uV higher at ss_cold, and
+the wake rows were not rerun. The compensation devices sit with their source and drain at
+VDD while disabled and add no path from VDD to VSS. Their gate area falls by about 12 um2,
+so the disabled current is not expected to move, but the disable bench was not rerun.
