@@ -953,3 +953,8 @@ now cancels about 1.1 fC less at wake-up, so GATE starts about 55 uV higher at s
 the wake rows were not rerun. The compensation devices sit with their source and drain at
 VDD while disabled and add no path from VDD to VSS. Their gate area falls by about 12 um2,
 so the disabled current is not expected to move, but the disable bench was not rerun.
+
+The same holds for the 0 to 1 step at ss_cold. The trim bench reads 1.128%, its code 1 at
+0.625164 MHz against 0.625184 MHz in a run that holds code 1 from wake-up, at the same rise.
+Compared at equal rises (10 to 19), the held codes give 1.082 to 1.092%, so the bench reads
+0.04% high, and all of it is the wake-up creep over the first periods.
