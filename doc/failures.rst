@@ -849,6 +849,11 @@ decayed. At ss_cold, nominal, the steps read 1.085, 1.132 and 1.110% for 0-1, 1-
 within 0.02% of the old order's means, and 15-16 rose from 0.93 to 1.00%, since the large
 code jumps between the pairs shift GATE as much as the wake-up does. Dropped.
 
+Attempt 2: the trim switches' charge cancellation was rebalanced per group in the running
+macro (entry "GATE offset left by each code change" below). The code changes no longer
+bias the steps at ss_cold: the bench's codes 3 and 4 match runs that hold them from wake-up
+within 0.001%. What is left is the wake-up creep, 0.028% on 3-4 and 0.04% on 0-1 at ss_cold.
+
 CI run of 25 December 2026 at commit c5391d5
 --------------------------------------------
 
