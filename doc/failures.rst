@@ -853,6 +853,10 @@ Attempt 2: the trim switches' charge cancellation was rebalanced per group in th
 macro (entry "GATE offset left by each code change" below). The code changes no longer
 bias the steps at ss_cold: the bench's codes 3 and 4 match runs that hold them from wake-up
 within 0.001%. What is left is the wake-up creep, 0.028% on 3-4 and 0.04% on 0-1 at ss_cold.
+The trim bench at ss_cold over the same 20 mismatch draws (``signoff sim
+signoff/klatick.toml trim --corner ss_cold --samples 20``, schematic blocks, extracted array,
+before trim) now gives largest steps of 1.117 to 1.177%, and sample 7's 3-4 step reads
+1.177% instead of 1.207%. The row is met there.
 
 CI run of 25 December 2026 at commit c5391d5
 --------------------------------------------
