@@ -1013,3 +1013,14 @@ The same holds for the 0 to 1 step at ss_cold. The trim bench reads 1.128%, its 
 0.625164 MHz against 0.625184 MHz in a run that holds code 1 from wake-up, at the same rise.
 Compared at equal rises (10 to 19), the held codes give 1.082 to 1.092%, so the bench reads
 0.04% high, and all of it is the wake-up creep over the first periods.
+
+CI run of 25 December 2026 at commit c189acd
+--------------------------------------------
+
+The clean-clone run took 401.9 core-minutes (57 minutes on 8 cores), against 354.2 at
+c5391d5. The model, ripple, rtl and flow benches, new in this run, took about 16 summed
+core-minutes, and the trim bench 270 instead of 256 with the same periods a sample. Both
+configurations ran: the drawn array ended SIGNOFF PASS, and the macro SIGNOFF OPEN with
+frequency_corners and trim_reach_high missed and listed. trim_step is met after the
+rebalanced cancellation (1.177% at ss_cold sample 7, the same draw that read 1.207%). The
+budget of 200 is still missed.

@@ -32,45 +32,53 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 25 December 2026 at commit c5391d5
+Every figure below comes from the clean-clone CI run of 25 December 2026 at commit c189acd
 (`.ci/run`, both sign-off configurations), worst over the corners and mismatch samples that
 each row takes. The trim array is simulated from its extracted layout in every macro bench
 (capacitance only); every other block is simulated from its schematic. Figures are before
 trim unless the row says after trim. The array's own configuration ended SIGNOFF PASS (DRC
-clean, LVS match, its planted wrong-rail fault caught). The macro's ended SIGNOFF FAIL: the
-missed rows below and the rows of the model, logic and flow, which are not built yet, are
-listed in `signoff/pending`, which was brought in line with this run's failures after it.
-The configuration's node shunt makes every frequency about 0.6 to 0.8% high and the disabled
-current about 0.6 nA high (see `doc/failures.rst`).
+clean, LVS match, its planted wrong-rail fault caught). The macro's ended SIGNOFF OPEN: 24
+of its 26 rows are met, the two missed rows are listed in `signoff/pending`, and its three
+planted faults were caught. The configuration's node shunt makes every frequency about 0.6
+to 0.8% high and the disabled current about 0.6 nA high (see `doc/failures.rst`). The
+datasheet (`doc/datasheet.rst`) gives min, typical and max of the same run.
 
 | Row | Limit | Worst value | Corner | Met |
 |---|---|---|---|---|
-| frequency_typical (code 32) | 0.95 to 1.05 MHz | 1.0437 MHz | tt | yes |
-| frequency_corners (code 32) | 0.80 to 1.25 MHz | 1.2741 MHz (0.8324 at ss_cold) | ff_hot | no |
-| active_current, bias included | at most 1.25 uA | 0.601 uA | tt | yes |
-| disabled_current, bias excluded | at most 10 nA | 7.87 nA | ff_hot | yes |
+| frequency_typical (code 32) | 0.95 to 1.05 MHz | 1.0440 MHz | tt | yes |
+| frequency_corners (code 32) | 0.80 to 1.25 MHz | 1.2744 MHz (0.8326 at ss_cold) | ff_hot | no |
+| active_current, bias included | at most 1.25 uA | 0.602 uA | tt | yes |
+| disabled_current, bias excluded | at most 10 nA | 7.89 nA | ff_hot | yes |
 | clean_stop | no runts | 0 | all | yes |
 | untrimmed_sigma, 20 samples | at most 3% | 1.70% | tt | yes |
-| trim_error, after trim | within 1% | 0.655% | ff_hot sample 10 | yes |
+| trim_error, after trim | within 1% | 0.635% | ff_hot sample 10 | yes |
 | trim_reach_low, code 0 | at most 1.01 MHz at 3 sigma | 0.996 MHz | ff_hot | yes |
-| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.972 MHz | ss_cold | no |
-| trim_step, bounding steps | at most 1.2% | 1.207% (3 to 4); 1.040 to 1.172% in the other 59 samples | ss_cold sample 7 | no |
-| dac_dnl, 30 samples a corner | within 0.5 LSB | 0.292 LSB | ss_cold sample 28 | yes |
+| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.971 MHz | ss_cold | no |
+| trim_step, bounding steps | at most 1.2% | 1.177% (3 to 4) | ss_cold sample 7 | yes |
+| dac_dnl, 30 samples a corner | within 0.5 LSB | 0.284 LSB | ss_cold sample 28 | yes |
 | dac_monotonic | no falling step | 0 in all 90 samples | all | yes |
-| dac_unit_sigma, 30 samples | under 2% | 1.83% | tt | yes |
-| dac_dnl_drawn, extracted array alone, 30 samples | within 0.5 LSB | 0.257 LSB | tt sample 28 | yes |
-| temperature_drift, after trim at 27 C | within 3% | 2.69% | ss_cold | yes |
-| supply_drift, after trim at 1.2 V | at most 4% | 2.79% | ss_cold | yes |
+| dac_unit_sigma, 30 samples | under 2% | 1.86% | tt | yes |
+| dac_dnl_drawn, extracted array alone, 30 samples | within 0.5 LSB | 0.258 LSB | tt sample 28 | yes |
+| temperature_drift, after trim at 27 C | within 3% | 2.78% | ss_cold | yes |
+| supply_drift, after trim at 1.2 V | at most 4% | 2.82% | ss_cold | yes |
 | wake_first_edge | at most 5 us | 2.55 us | ss_cold | yes |
-| wake_first_period | at most 5% | 0.211% | ss_cold | yes |
+| wake_first_period | at most 5% | 0.225% | ss_cold | yes |
 | wake_clkout | at most 25 us | 21.8 us | ss_cold | yes |
 | wake_runts, wake_clkout_glitches | none | 0 | all | yes |
-| jitter (stretch, .noise estimate) | at most 0.5% | 0.627%; no figure at tt and ss_cold | ff_hot | no |
+| model_agreement, codes 0, 32 and 63 (model) | within 2% | 0.555% | tt | yes |
+| logic_bench (Icarus, model and ready logic) | no failure | 0 | none | yes |
+| logic_reset (RTL and mapped netlist) | no unknown output | 0 | none | yes |
+| flow_setup_slack, slow and fast, 5% derate | at least 0 ns | 509.95 ns | none | yes |
+| flow_hold_slack | at least 0 ns | 0.0975 ns | none | yes |
+| flow_violations, routed | none | 0 | none | yes |
+| supply_ripple (stretch), 10 mV at 100 kHz | at most 1% | 0.679% | ss_cold | yes |
+| jitter (stretch, .noise estimate) | at most 0.5% | 0.626%; no figure at tt and ss_cold | ff_hot | no |
 
 The wake bench wakes the macro twice: first at code 32, untrimmed, then, after a 4 us
 disable, at the code that its first wake-up's settled frequency trims to (127 x 1 MHz / f_32
 - 95 units, rounded: codes 27, 58 and 5 at tt, ss_cold and ff_hot). The IBIAS pin sits at
-0.878 V at tt, 0.689 V at ss_cold and 1.086 V at ff_hot (top bench). Every missed row, and
+0.878 V at tt, 0.689 V at ss_cold and 1.086 V at ff_hot (top bench). The flow's figures
+leave out 13 chip-level density rules, which the flow page explains. Every missed row, and
 every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which CI prints. The comparator page (`doc/comparator.rst`) gives the
 block bench's trip voltages and the supply split, and `doc/crossings.rst` the blocks at the
@@ -95,21 +103,24 @@ last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
 ## Bench times
 
 Core-minutes by bench in the same clean-clone run on 8 cores, summed from each run's wall
-time by `scripts/bench_times.py` (the runs shared the cores). The temperature and supply
-benches are command benches, which the table does not time. The whole run took 354.2
+time by `scripts/bench_times.py` (the runs shared the cores). The whole run took 401.9
 core-minutes of CPU (user plus system, printed by `.ci/run`), against the budget of 200,
-and 51 minutes of wall time.
+and 57 minutes of wall time.
 
 | Bench | Runs | Core-minutes | How it runs |
 |---|---|---|---|
-| trim | 60 | 256.4 | plain deck, trim search in its control block |
-| wake | 3 | 26.0 | plain deck with the co-simulated counter |
-| disable | 3 | 19.3 | plain deck with the co-simulated counter |
-| dac (macro configuration) | 90 | 14.9 | plain deck, one DC sweep up and down with fresh re-solves |
-| top | 3 | 11.6 | plain deck with the co-simulated counter |
-| dac (array configuration) | 30 | 5.9 | the same deck on the extracted array alone |
-| jitter | 3 | 5.3 | plain deck, .noise |
-| temperature, supply | 3 each | not timed | command bench, one ngspice process each |
+| trim | 60 | 269.5 | plain deck, trim search in its control block |
+| wake | 3 | 32.1 | plain deck with the co-simulated counter |
+| disable | 3 | 21.3 | plain deck with the co-simulated counter |
+| dac (macro configuration) | 90 | 18.9 | plain deck, one DC sweep up and down with fresh re-solves |
+| top | 3 | 12.8 | plain deck with the co-simulated counter |
+| temperature, supply | 3 each | 9.8, 9.2 | command bench, one ngspice process each |
+| model | 3 | 8.2 | command bench: block runs, Icarus, and the macro at three codes |
+| ripple | 3 | 6.9 | plain deck |
+| jitter | 3 | 5.5 | plain deck, .noise; the tt run stops at its 5-minute time-out |
+| dac (array configuration) | 30 | 5.5 | the same deck on the extracted array alone |
+| flow | 1 | 0.9 | command bench, the stock OpenROAD flow on 2 cores (wall time) |
+| rtl | 2, one the logic fault's rerun | under 0.1 | command bench, Icarus and Yosys |
 
 No bench retries a run. The trim bench is the cost: about 30 simulated periods a sample,
 since every code keeps two periods (the first after a change is up to 21% long), at about
@@ -123,7 +134,7 @@ since every code keeps two periods (the first after a change is up to 21% long),
 | IBIAS | input | 25 nA temperature-flat bias, sunk from this pin; stays biased while EN is low |
 | EN | input | Enable, active high |
 | TRIM[5:0] | input | Static trim code; code 32 is the untrimmed default |
-| OSC | output | One pulse a period, 20 to 30 ns wide |
+| OSC | output | One pulse a period, about 18 to 32 ns wide |
 | CLK_READY | output | High from the 16th OSC rising edge after EN rises |
 | CLKOUT | output | OSC, passed whole from the 17th pulse on |
 
@@ -168,4 +179,4 @@ tree and those curves; it needs matplotlib.
 | `tests/` | The project's own tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `scripts/` | The array netlist generator, the bench time table and the datasheet plots |
 | `signoff/` | The two configurations (macro and drawn array), copies of the locked limits, and the pending list |
-| `doc/` | Design review table, design failures, and the pages of the comparator, model, logic, flow, crossings, simulation rate and trim array layout |
+| `doc/` | Datasheet, design review table, design failures, and the pages of the comparator, model, logic, flow, crossings, simulation rate and trim array layout |
