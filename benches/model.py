@@ -2,7 +2,6 @@
 """Model bench: the real-number model against the whole macro at codes 0, 32 and 63"""
 
 import os
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -13,13 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.drift import NEXT_RISE, WAVES, bench_lines, code_lines  # noqa: E402
 from benches.macro import KIT_CELLS, MODELS, ROOT, RunError, deck, environment, run, write_spiceinit  # noqa: E402
 from measure.model import (CODES, SUPPLIES, TEMPERATURES, ModelDataError, agreement, code_scales,  # noqa: E402
-                           dac_parameters, loop_parameters, loop_point, model_frequencies, parameter_text,
-                           printed, ramp_capacitance)
+                           compile_model, dac_parameters, loop_parameters, loop_point, parameter_text, printed,
+                           ramp_capacitance, sweep)
 from measure.trim import period_codes, settled_frequencies  # noqa: E402
 from measure.waveform import crossings, read_wrdata  # noqa: E402
 
 BLOCKS = ROOT / "benches/blocks"
-MODEL_SOURCES = [ROOT / "model/klatick_model.sv", ROOT / "model/klatick_model_sweep.sv"]
 
 # Clamp release in the loop deck, midway through its 1 ns edge
 RELEASE = 0.3005e-6
@@ -148,21 +146,26 @@ def read_power(folder, vdd):
     return reset[0] - enable[0], release[0] - enable[0]
 
 
+def loaded_loop(folder, settings, own):
+    """The ramp loop with the DAC at code 32 at one point, then the DAC's currents at codes 0
+    and 63 with DAC_OUT held at that loop's level: (loop point, i_base, i_lsb)."""
+    (folder / "loaded").mkdir(exist_ok=True)
+    run(folder / "loaded", "model_loop", block_deck(settings, "klatick model ramp loop with the DAC",
+                                                    "model_loop_dac.sp", loop_control([own], LOADED_PULSES)),
+        progress="model:")
+    point = read_loops(folder, "loaded", [own], LOADED_PULSES)[own]
+    log = run(folder, "model_dac", block_deck(settings, "klatick model DAC", "model_dac.sp",
+                                              dac_control(point.dac_level, own[1])), progress="model:")
+    values = printed(log, ["dac_code0", "dac_code63"])
+    i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
+    return point, i_base, i_lsb
+
+
 def run_model(folder, parameters, temp, vdd):
     """The model's frequency at codes 0, 32 and 63 in Icarus."""
-    program = folder / "klatick_model.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise RunError(f"iverilog failed: {compiled.stderr.strip()}")
-    mask = sum(1 << code for code in CODES)
+    program = compile_model(folder / "klatick_model.vvp")
     print("model: running the model in Icarus", file=sys.stderr)
-    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+temp={temp:g}",
-                             f"+vdd={vdd:g}", f"+codes={mask:x}"], capture_output=True, text=True)
-    (folder / "model_sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise RunError(f"the model failed: {(result.stdout + result.stderr).strip()}")
-    return model_frequencies(result.stdout)
+    return sweep(program, parameters, temp, vdd, CODES, log=folder / "model_sweep.log")
 
 
 def check():
@@ -186,13 +189,7 @@ def check():
         write_spiceinit(folder)
         write_spiceinit(folder / "loaded")
         try:
-            run(folder / "loaded", "model_loop", block_deck(settings, "klatick model check", "model_loop_dac.sp",
-                                                            loop_control([own], LOADED_PULSES)), progress="model:")
-            point = read_loops(folder, "loaded", [own], LOADED_PULSES)[own]
-            log = run(folder, "model_dac", block_deck(settings, "klatick model check, DAC", "model_dac.sp",
-                                                      dac_control(point.dac_level, own[1])), progress="model:")
-            values = printed(log, ["dac_code0", "dac_code63"])
-            i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
+            point, i_base, i_lsb = loaded_loop(folder, settings, own)
             c_ramp = ramp_capacitance(point, i_base + LOADED_CODE * i_lsb)
         except (RunError, ValueError) as problem:
             sys.exit(f"model check: {problem}")
@@ -216,18 +213,8 @@ def main():
         if own not in grid():
             raise ModelDataError(f"the corner's {temp:g} C and {vdd:g} V are not on the model's grid")
 
-        # Ramp loop with the DAC at the corner's own point
-        (folder / "loaded").mkdir(exist_ok=True)
-        control = loop_control([own], LOADED_PULSES)
-        run(folder / "loaded", "model_loop",
-            block_deck(settings, "klatick model ramp loop with the DAC", "model_loop_dac.sp", control), progress="model:")
-        loaded = read_loops(folder, "loaded", [own], LOADED_PULSES)[own]
-
-        # DAC currents at the loaded loop's DAC_OUT level
-        log = run(folder, "model_dac", block_deck(settings, "klatick model DAC", "model_dac.sp",
-                                                  dac_control(loaded.dac_level, vdd)), progress="model:")
-        values = printed(log, ["dac_code0", "dac_code63"])
-        i_base, i_lsb = dac_parameters({0: values["dac_code0"], 63: values["dac_code63"]})
+        # Ramp loop with the DAC at the corner's own point, then the DAC at that loop's level
+        loaded, i_base, i_lsb = loaded_loop(folder, settings, own)
 
         # Ramp loop with the mirror at every grid point, then at codes 0 and 63 at the own point
         # The corner's own point comes last, so the finger runs follow it.

@@ -3,6 +3,8 @@
 import bisect
 import math
 import re
+import subprocess
+from pathlib import Path
 from typing import Dict, Iterable, NamedTuple, Sequence, Tuple
 
 from measure.waveform import crossings
@@ -12,6 +14,8 @@ SUPPLIES = (1.08, 1.2, 1.32)
 CODES = (0, 32, 63)
 SCALARS = ("i_base", "i_lsb", "c_ramp", "t_wake", "t_reset", "t_high")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SOURCES = [Path(__file__).resolve().parent.parent / "model" / name
+           for name in ("klatick_model.sv", "klatick_model_sweep.sv")]
 
 
 class ModelDataError(ValueError):
@@ -212,6 +216,28 @@ def model_frequencies(text: str, codes: Iterable[int] = CODES) -> Dict[int, floa
     if missing:
         raise ModelDataError(f"the model printed no frequency at codes {missing}")
     return {code: found[code] for code in codes}
+
+
+def compile_model(program):
+    """Compile the model with its sweep testbench into program, and return program."""
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise ModelDataError(f"iverilog failed: {compiled.stderr.strip()}")
+    return program
+
+
+def sweep(program, parameters, temp, vdd, codes: Iterable[int] = CODES, log=None) -> Dict[int, float]:
+    """The model's frequency at each code, from one Icarus run of its sweep testbench."""
+    codes = list(codes)
+    mask = sum(1 << code for code in codes)
+    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+temp={temp:g}",
+                             f"+vdd={vdd:g}", f"+codes={mask:x}"], capture_output=True, text=True)
+    if log is not None:
+        Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise ModelDataError(f"the model failed with {parameters}: {(result.stdout + result.stderr).strip()}")
+    return model_frequencies(result.stdout, codes)
 
 
 def agreement(model: Dict[int, float], transistors: Dict[int, float], codes: Iterable[int] = CODES):

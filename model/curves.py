@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -11,9 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.model import TEMPERATURES, ModelDataError, model_frequencies  # noqa: E402
+from measure.model import TEMPERATURES, ModelDataError, compile_model, sweep  # noqa: E402
 
-SOURCES = [ROOT / "model/klatick_model.sv", ROOT / "model/klatick_model_sweep.sv"]
 SUPPLY_STEPS = [round(1.08 + 0.02 * step, 2) for step in range(13)]
 ALL_CODES = list(range(64))
 
@@ -33,15 +31,6 @@ def parameter_file(text):
     return corner, path, float(supplies[0])
 
 
-def sweep(program, parameters, temp, vdd, codes):
-    mask = sum(1 << code for code in codes)
-    result = subprocess.run(["vvp", "-n", str(program), f"+params={parameters}", f"+temp={temp:g}",
-                             f"+vdd={vdd:g}", f"+codes={mask:x}"], capture_output=True, text=True)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise ModelDataError(f"the model failed with {parameters}: {(result.stdout + result.stderr).strip()}")
-    return model_frequencies(result.stdout, codes)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=parameter_file, help="CORNER=FILE, one for each corner")
@@ -50,11 +39,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
 
     with tempfile.TemporaryDirectory() as work:
-        program = Path(work) / "klatick_model.vvp"
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            raise ModelDataError(f"iverilog failed: {compiled.stderr.strip()}")
+        program = compile_model(Path(work) / "klatick_model.vvp")
 
         # Frequency against code at each temperature, at the corner's own supply
         path = args.out / "frequency_code.csv"
