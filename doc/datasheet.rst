@@ -43,17 +43,37 @@ Port       Direction  Description
 =========  =========  ==========================================================================
 VDD, VSS   supply     1.08 to 1.32 V always-on supply and ground
 IBIAS      input      25 nA temperature-flat bias, sunk from this pin; stays biased while EN is low
-EN         input      Enable, active high
+EN         input      Enable, active high, synchronised to OSC (see Stopping)
 TRIM[5:0]  input      Static trim code, 0 to 63; code 32 is the untrimmed default
 OSC        output     One pulse a period, about 18 to 32 ns wide
-CLK_READY  output     High from the 16th OSC rising edge after EN rises
+CLK_READY  output     High from the 16th OSC rising edge after EN rises; it marks 16 whole cycles,
+                      not a settled frequency
 CLKOUT     output     OSC, passed whole from the 17th pulse on
 =========  =========  ==========================================================================
 
 Drive EN and TRIM from kit cells, and load each output with no more than a kit buffer input
-and 20 fF, as every bench does. Sink IBIAS from a transistor mirror: the benches use a kit
-NMOS mirror fed from 25 nA with 0.5 pF on the pin, and the pin sits between 0.69 V (ss,
-0 C, 1.08 V) and 1.09 V (ff, 70 C, 1.32 V).
+and 20 fF, as every bench does.
+
+Sink IBIAS through a cascoded mirror that holds 25 nA over the pin's 0.69 V (ss, 0 C, 1.08
+V) to 1.09 V (ff, 70 C, 1.32 V). The frequency follows the pin current nearly one for one,
+so a sink whose current moves with the pin voltage moves the frequency with it. The benches
+use a cascoded kit NMOS mirror of four 1/40 um devices fed from 25 nA, with 0.5 pF on the
+pin (``benches/bias_sink.sp``); it holds 24.9 to 25.05 nA from 0.3 to 1.3 V at tt, ss and
+ff, 0 to 70 C (DC sweeps of the sink alone). A plain mirror sinks too much at these pin
+voltages: 10/10 um devices, even cascoded, sank 30 to 34 nA at ff and 70 C (design failures,
+IBIAS sink entry), a fifth to a third above 25 nA. At ff_hot the part then can't be trimmed
+down to 1.00 MHz: with 25 nA code 0 already reaches 0.996 MHz there at mean plus 3 sigma
+(trim bench, CI run below), and a fifth more current lifts that to about 1.2 MHz, against at
+most 1.01 MHz.
+
+Stopping
+--------
+
+EN is synchronised to OSC by two stages clocked by the fall of each pulse, so OSC and
+CLKOUT can pass one or two more whole pulses after EN falls, and then stay low: two when EN
+falls between pulses, one more after the pulse in progress when it falls during a pulse.
+A timer that counts CLKOUT up to its own disable counts those pulses too. No pulse is cut
+short (disable bench, no runts in the CI run).
 
 Operating conditions
 --------------------
@@ -63,9 +83,22 @@ Condition            Range
 ===================  ====================
 Supply VDD           1.08 to 1.32 V
 Temperature          0 to 70 C
-Bias current IBIAS   25 nA, sunk
+Bias current IBIAS   25 nA, sunk through a cascoded source
 Trim code            0 to 63, static
 ===================  ====================
+
+Power-up
+--------
+
+Hold EN low while VDD ramps and until the IBIAS line has settled. The line holds about
+14 pF, almost all of it the DAC's gates, and can start near VDD after the ramp. Only the
+25 nA sink pulls it down to its running level (0.69 to 1.09 V), at about 1.7 mV/us, so it
+takes a few hundred microseconds: about 230 us for the 0.39 V at ss, 0 C and 1.08 V, then
+a settling time constant near 25 us. The wake-up figures below hold for EN rising once
+the line has settled, as in every bench, each of which starts from a solved operating point;
+no bench ramps the supply. If EN is already high during the ramp, the DAC current stays far
+below its value until the line settles: the first periods are long, and CLK_READY, which
+counts 16 whole cycles, can rise while the frequency is still well below its settled value.
 
 Electrical characteristics
 --------------------------

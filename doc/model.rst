@@ -10,10 +10,11 @@ v_trip and t_d are tables at 0, 27 and 70 C by 1.08, 1.2 and 1.32 V. The model i
 them bilinearly and holds their edge values outside the grid. The trip scale s is 1 at code
 32 and runs linearly to its own values at codes 0 and 63. It is there because the input
 device's overdrive at the trip depends on the DAC current it carries, so V_trip rises as the
-code falls. It also follows the enable
-sequence. RESET_B rises t_reset after EN, the first OSC edge comes t_wake after EN, every
-pulse lasts t_high, and a falling EN stops the oscillator only once the pulse in progress
-has ended. The period is taken afresh at every falling OSC edge, so a code change acts on
+code falls. It also follows the enable sequence. RESET_B rises t_reset after EN, the first
+OSC edge comes t_wake after EN, every pulse lasts t_high, and a falling EN stops the
+oscillator only once the pulse in progress has ended. The macro itself can pass up to two
+more whole pulses after EN falls (datasheet, Stopping), while the model ends with the pulse
+in progress. The period is taken afresh at every falling OSC edge, so a code change acts on
 the period in progress.
 
 =========  =========  ===========================================
