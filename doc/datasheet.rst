@@ -54,12 +54,12 @@ CLKOUT     output     OSC, passed whole from the 17th pulse on
 Drive EN and TRIM from kit cells, and load each output with no more than a kit buffer input
 and 20 fF, as every bench does.
 
-Sink IBIAS through a cascoded mirror that holds 25 nA over the pin's 0.69 V (ss, 0 C, 1.08
-V) to 1.09 V (ff, 70 C, 1.32 V). The frequency follows the pin current nearly one for one,
-so a sink whose current moves with the pin voltage moves the frequency with it. The benches
-use a cascoded kit NMOS mirror of four 1/40 um devices fed from 25 nA, with 0.5 pF on the
-pin (``benches/bias_sink.sp``); it holds 24.9 to 25.05 nA from 0.3 to 1.3 V at tt, ss and
-ff, 0 to 70 C (DC sweeps of the sink alone). A plain mirror sinks too much at these pin
+Sink IBIAS through a cascoded mirror that holds 25 nA over the pin's 0.69 V (ss, 0 C,
+1.08 V) to 1.09 V (ff, 70 C, 1.32 V). The frequency follows the pin current nearly one for
+one, so a sink whose current moves with the pin voltage moves the frequency with it. The
+benches use a cascoded kit NMOS mirror of four 1/40 um devices fed from 25 nA, with 0.5 pF
+on the pin (``benches/bias_sink.sp``); it holds 24.9 to 25.05 nA from 0.3 to 1.3 V at tt, ss
+and ff, 0 to 70 C (DC sweeps of the sink alone). A plain mirror sinks too much at these pin
 voltages: 10/10 um devices, even cascoded, sank 30 to 34 nA at ff and 70 C (design failures,
 IBIAS sink entry), a fifth to a third above 25 nA. At ff_hot the part then can't be trimmed
 down to 1.00 MHz: with 25 nA code 0 already reaches 0.996 MHz there at mean plus 3 sigma
@@ -73,7 +73,7 @@ EN is synchronised to OSC by two stages clocked by the fall of each pulse, so OS
 CLKOUT can pass one or two more whole pulses after EN falls, and then stay low: two when EN
 falls between pulses, one more after the pulse in progress when it falls during a pulse.
 A timer that counts CLKOUT up to its own disable counts those pulses too. No pulse is cut
-short (disable bench, no runts in the CI run).
+short (disable bench, no runts in the CI run below).
 
 Operating conditions
 --------------------
@@ -97,8 +97,8 @@ takes a few hundred microseconds: about 230 us for the 0.39 V at ss, 0 C and 1.0
 a settling time constant near 25 us. The wake-up figures below hold for EN rising once
 the line has settled, as in every bench, each of which starts from a solved operating point;
 no bench ramps the supply. If EN is already high during the ramp, the DAC current stays far
-below its value until the line settles: the first periods are long, and CLK_READY, which
-counts 16 whole cycles, can rise while the frequency is still well below its settled value.
+below its value until the line settles: the first periods are long, and CLK_READY can rise
+while the frequency is still well below its settled value.
 
 Electrical characteristics
 --------------------------

@@ -12,10 +12,9 @@ them bilinearly and holds their edge values outside the grid. The trip scale s i
 device's overdrive at the trip depends on the DAC current it carries, so V_trip rises as the
 code falls. It also follows the enable sequence. RESET_B rises t_reset after EN, the first
 OSC edge comes t_wake after EN, every pulse lasts t_high, and a falling EN stops the
-oscillator only once the pulse in progress has ended. The macro itself can pass up to two
-more whole pulses after EN falls (datasheet, Stopping), while the model ends with the pulse
-in progress. The period is taken afresh at every falling OSC edge, so a code change acts on
-the period in progress.
+oscillator only once the pulse in progress has ended, where the macro itself can pass up to
+two more whole pulses (datasheet, Stopping). The period is taken afresh at every falling OSC
+edge, so a code change acts on the period in progress.
 
 =========  =========  ===========================================
 Port       Direction  Description
