@@ -144,9 +144,10 @@ centre can meet both ends.
 Trim at the extreme corners
 ---------------------------
 
-The trim bench runs codes 0 and 63, the six bounding steps and a search in one ngspice
-process per mismatch sample. Two samples at each extreme corner gave the figures below
-(schematic, before trim, with mismatch). You can run them with::
+The trim bench then ran codes 0 and 63, the six bounding steps and a search in one ngspice
+process per mismatch sample; it now derives the steps between codes 1 and 31 (design
+review, R13). Two samples at each extreme corner gave the figures below (schematic, before
+trim, with mismatch). You can run the present bench with::
 
     signoff sim signoff/klatick.toml trim --corner ss_cold --samples 2 -j 2 --out build/signoff/trim_ss
     signoff sim signoff/klatick.toml trim --corner ff_hot --samples 2 -j 2 --out build/signoff/trim_ff

@@ -23,7 +23,7 @@ R17 comes from the clean-clone CI run of the revised design.
      - Blocks trim_step
      - Every unit drain stays on DAC_OUT behind the comparator's cascode; each group is
        switched at its own source rail by a PMOS sized to the group.
-     - trim bench, step_max_pct over the steps 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32.
+     - trim bench, step_max_pct: 0-1 and 31-32 simulated, every step derived (R13).
    * - R2
      - The trim range did not cover the kit's corner spread at ss_cold.
      - Blocks trim rows at the corners
@@ -34,8 +34,8 @@ R17 comes from the clean-clone CI run of the revised design.
    * - R3
      - Sweeping all 64 codes in both orders took 50 to 100 minutes of CI.
      - Blocks landing
-     - The trim bench runs only the bounding codes, 0 and 63, and the codes around the
-       best estimate, one code a period.
+     - The trim bench runs codes 0, 1, 31, 32 and 63 and the codes around the best
+       estimate, two periods a code, and derives the other steps (R13).
      - Bench times in the README.
    * - R4
      - A unit of 0.3/40 um sat at the 2% sigma limit.
@@ -139,10 +139,12 @@ R17 comes from the clean-clone CI run of the revised design.
      - A trim step derived from DC currents misses a code-dependent capacitance on RAMP
        and can pass a failing step.
      - Blocks trim_step
-     - The trim bench keeps transient periods for the bounding steps 0-1, 1-2, 3-4, 7-8,
-       15-16 and 31-32, each code on its second period. Steps derived from the group
-       currents were tried and missed the 0.1% agreement at ff_hot (0.107%), because of
-       the GATE kick residue after each code change (failures page).
+     - The trim bench simulates 0-1 and 31-32 and derives all 63 steps from each group's
+       current over code 63's period, through 1/f = a/I + t_d fitted on codes 0, 1, 31,
+       32 and 63. The derived steps count only where their 0-1 and 31-32 agree with the
+       simulated ones within 0.1%; elsewhere the run adds the codes 2 to 16 and the
+       simulated bounding steps 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32 count. Before the
+       per-group cancellation the agreement missed at ff_hot (0.107%; failures page).
      - trim bench, step_max_pct at every corner with its samples.
    * - R14
      - DAC codes solved from the previous code's solution land on false operating points

@@ -541,7 +541,7 @@ the third fall at 33.5 us and reads the disabled current from 39 to 43 us.
 CI over its CPU budget
 ----------------------
 
-The first cut's clean-clone CI run took 380 core-minutes against a budget of 200. Four
+The first cut's clean-clone CI run took 380 core-minutes against a budget of 200. Five
 attempts so far:
 
 * Solver options, measured against tight runs of the top bench (simulation rate page): KLU
@@ -553,11 +553,16 @@ attempts so far:
 * The DAC bench as one DC sweep with fresh re-solves, 22 to 26 s a run instead of 48 to 99 s.
 * Trim steps derived from the group currents, which halve the trim bench's periods but miss
   the design review's 0.1% agreement at ff_hot (see the next entry).
+* The same derived steps after the per-group cancellation, which now agree at every corner
+  (next entry, second attempt), with a third period for codes reached by a jump.
 
 The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of them in the
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
 extracted and a sixth of every device load in its shorted dummies. The budget needs either
-a period near 3 s or a trim bench that proves its rows in about 8 periods.
+a period near 3 s or a trim bench that proves its rows in about 8 periods. On 26 December
+2026 the same bounding bench took 883.3 core-minutes and 124 minutes on a slower 8-core
+machine (clean-clone run at commit c42f3b5, trim 635 of them), about 17 s of CPU a period,
+and the project's CI stopped that commit at its 120 minutes.
 
 Derived trim steps disagree with the simulated ones at ff_hot
 -------------------------------------------------------------
@@ -582,6 +587,35 @@ most of a unit until the bench subtracted it.
 
 Result: the trim bench keeps the transient bounding steps. The budget still misses, and the
 derived steps stay out until the GATE kick residue falls well below 0.1%.
+
+Second attempt, after the per-group cancellation (entry "GATE offset left by each code
+change" below): the bench simulates codes 0, 1, 31, 32 and 63 and the search, reads each
+group's switch current less its pull-down's over code 63's measured period, fits
+1/f = a/I + t_d on the five codes and derives all 63 steps. The derived 0-1 and 31-32
+steps differed from the simulated ones by 0.071 and 0.024% at tt (nominal), by 0.030 to
+0.065% over 8 samples at ff_hot and by 0.052 to 0.076% over 20 samples at ss_cold, so
+every run counted them (``signoff sim signoff/klatick.toml trim --corner C``, schematic
+blocks, extracted array, before trim, each code on its second period). The simulated 0-1
+step still reads above the derived one by about the wake-up creep. A nominal run at tt
+took 291 s of CPU against 551 s for the bounding bench (7 codes against 14), and the 20
+ss_cold samples 102 core-minutes against about 210 in the clean-clone CI run at commit
+c42f3b5 (read from that run's bench times, 635 core-minutes for 60 samples). Where the
+agreement misses, the deck runs the bounding codes 2 to 16 as well and the simulated
+bounding steps count.
+
+The first copy of that fallback, forced at tt, read the 1-2 step as 1.208%: code 2 came
+straight after code 63 and was measured on its second period. A held-code run (0, then 63,
+then 2 for eight periods, tt, nominal) shows why: after the jump from 63 to 2 the first
+period is 21% short, the second reads 0.799930 MHz and the third 0.799097 MHz, 0.10%
+apart, while the later ones creep by 0.02% in six periods. Code 63 read 0.10% low on its
+second period after the jump from 0 in the same run. The search's first code, which always
+follows code 63, carried the same error: at tt code 26 read 0.99984 MHz on its second
+period after 63 and 0.99653 MHz after code 27.
+
+Fix: a code reached by a change of more than three codes is measured on its third period.
+At tt the derived 31-32 step then agrees within 0.005%, and codes 27 and 26 read 1.0046 and
+0.99661 MHz, a 0.80% step against 0.81% derived. The bench now runs about 19 periods a
+sample instead of about 30.
 
 No OSC edge after a failed operating point at ss_cold
 -----------------------------------------------------
