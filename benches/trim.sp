@@ -48,9 +48,9 @@ CRDY CLK_READY 0 20f
 
 * Step the code at OSC rising edges, while RAMP is held at 0 V, and measure each code on
 * its second period: the units that a change turns on draw their channel charge from
-* DAC_OUT, which changes the first period by up to 20%. After a change of more than three
-* codes the second period is still about 0.1% off (63 to 2 at tt), so such a code is
-* measured on its third; code 0, set at wake-up, is measured on its third as well.
+* DAC_OUT, which changes the first period by up to 20%. A code reached from code 63 is
+* measured on its third period, since its second is still 0.1 to 0.3% off (63 to 2 and 63
+* to 26 at tt); code 0, set at wake-up, is measured on its third as well.
 * Codes 0, 1, 31, 32 and 63 come first. The other steps are derived from each group's
 * current over code 63's measured period through 1/f = a / I + t_d fitted on those five
 * codes, and count only where the derived 0-1 and 31-32 steps agree with the simulated
@@ -229,7 +229,10 @@ while finished eq 0
 
     * Apply the next code on the trim inputs
     if finished eq 0
-      let jump = abs(next - code)
+      let from_top = 0
+      if code eq 63
+        let from_top = 1
+      end
       let code = next
       let supply = v(vdd)[last]
       let level = supply * (code - 2 * floor(code / 2))
@@ -245,7 +248,7 @@ while finished eq 0
       let level = supply * floor(code / 32)
       alter VT5 dc = $&level
       let due = rises + 2
-      if jump gt 3
+      if from_top eq 1
         let due = rises + 3
       end
     end

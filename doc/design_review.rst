@@ -144,7 +144,8 @@ R17 comes from the clean-clone CI run of the revised design.
        32 and 63. The derived steps count only where their 0-1 and 31-32 agree with the
        simulated ones within 0.1%; elsewhere the run adds the codes 2 to 16 and the
        simulated bounding steps 0-1, 1-2, 3-4, 7-8, 15-16 and 31-32 count. Before the
-       per-group cancellation the agreement missed at ff_hot (0.107%; failures page).
+       per-group cancellation the agreement missed at ff_hot (0.107%). At ff_hot the
+       derived carry steps read up to about 0.1% above held-code runs (failures page).
      - trim bench, step_max_pct at every corner with its samples.
    * - R14
      - DAC codes solved from the previous code's solution land on false operating points

@@ -554,7 +554,7 @@ attempts so far:
 * Trim steps derived from the group currents, which halve the trim bench's periods but miss
   the design review's 0.1% agreement at ff_hot (see the next entry).
 * The same derived steps after the per-group cancellation, which now agree at every corner
-  (next entry, second attempt), with a third period for codes reached by a jump.
+  (next entry, second attempt), with a third period for codes reached from code 63.
 
 The clean-clone run of 25 December 2026 still took 454.1 core-minutes, 374 of them in the
 trim bench: 60 samples of about 30 simulated periods at about 8 s each, with the array now
@@ -612,10 +612,26 @@ second period after the jump from 0 in the same run. The search's first code, wh
 follows code 63, carried the same error: at tt code 26 read 0.99984 MHz on its second
 period after 63 and 0.99653 MHz after code 27.
 
-Fix: a code reached by a change of more than three codes is measured on its third period.
-At tt the derived 31-32 step then agrees within 0.005%, and codes 27 and 26 read 1.0046 and
-0.99661 MHz, a 0.80% step against 0.81% derived. The bench now runs about 19 periods a
-sample instead of about 30.
+Fix: a code reached from code 63 is measured on its third period. At tt codes 27 and 26
+then read 1.0046 and 0.99661 MHz, a 0.80% step against 0.81% derived.
+
+A first version gave a third period to every code reached by a change of more than three
+codes, 31 and 63 among them. In its clean-clone CI run (commit 311c696, stopped by hand
+during the ff_hot trim samples, so not a whole run) tt and ss_cold stayed within 0.077%,
+but at ff_hot the derived and simulated 31-32 steps differed by 0.091 to 0.143%, and 10 of
+the 12 finished samples fell back to the bounding codes (12 codes and about 12 minutes a
+sample instead of 7 and 7.5). Runs of ff_hot sample 3 that hold code 31 or code 32 from
+wake-up for eight periods give a 31-32 step of 0.816%. The stepped bench read 0.803% with
+31 on its third period and 0.877% with 31 on its second, and the derived step is
+0.909%. At ff_hot the derived carry steps therefore read up to about 0.1% above the
+transistors (the fallback runs gave derived minus simulated of +0.03 to +0.16% over the
+steps 1-2 to 31-32), which errs on the safe side for trim_step. With 31 on its second
+period, as the design review's bounding steps are measured, the residue of its jump brings
+the simulated step within 0.065% of the derived one in 8 ff_hot samples. An off group's
+rail pull-down carries 20 to 230 pA that a model of the off groups would have to include;
+subtracting it as read at code 0 brought ff_hot within 0.09% but moved tt and ss_cold to
+0.04 to 0.22%, so the bench does not use it. The bench now runs about 17 periods a sample
+instead of about 30.
 
 No OSC edge after a failed operating point at ss_cold
 -----------------------------------------------------
