@@ -131,9 +131,10 @@ R17 comes from the clean-clone CI run of the revised design.
        a 2-core machine's 120 minutes.
      - Blocks landing
      - The solver settings are measured against a tight run on the whole macro (periods
-       within 0.05%), and each bench is cut to the periods that prove its rows. .ci/run
-       prints its own CPU total. Still open: options take off at most a fifth, and a
-       period still costs about 8 s, so CI stays near twice its budget.
+       within 0.05%), and each bench is cut to the periods that prove its rows; the trim
+       bench derives most steps (R13). .ci/run prints its own CPU total. Still open:
+       options take off at most a fifth, and CI took 529 core-minutes, 76 minutes on 8
+       cores, at about 19 s a period.
      - .ci/run's CPU line; the README's tables of rate and of core-minutes by bench.
    * - R13
      - A trim step derived from DC currents misses a code-dependent capacitance on RAMP

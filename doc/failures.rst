@@ -563,6 +563,8 @@ a period near 3 s or a trim bench that proves its rows in about 8 periods. On 26
 2026 the same bounding bench took 883.3 core-minutes and 124 minutes on a slower 8-core
 machine (clean-clone run at commit c42f3b5, trim 635 of them), about 17 s of CPU a period,
 and the project's CI stopped that commit at its 120 minutes.
+With the derived trim steps the clean-clone run at commit c5d2bf4 took 529.2 core-minutes
+and 76 minutes on the same machine, the trim bench 316 of them (about 17 periods a sample).
 
 Derived trim steps disagree with the simulated ones at ff_hot
 -------------------------------------------------------------

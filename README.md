@@ -32,7 +32,7 @@ temperature. The pulse generator then discharges the ramp and sends one OSC puls
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 25 December 2026 at commit c189acd
+Every figure below comes from the clean-clone CI run of 26 December 2026 at commit c5d2bf4
 (`.ci/run`, both sign-off configurations), worst over the corners and mismatch samples that
 each row takes. The trim array is simulated from its extracted layout in every macro bench
 (capacitance only); every other block is simulated from its schematic. Figures are before
@@ -41,7 +41,8 @@ clean, LVS match, its planted wrong-rail fault caught). The macro's ended SIGNOF
 of its 26 rows are met, the two missed rows are listed in `signoff/pending`, and its three
 planted faults were caught. The configuration's node shunt makes every frequency about 0.6
 to 0.8% high and the disabled current about 0.6 nA high (see `doc/failures.rst`). The
-datasheet (`doc/datasheet.rst`) gives min, typical and max of the same run.
+datasheet (`doc/datasheet.rst`) gives min, typical and max of the earlier clean-clone run at
+commit c189acd, whose figures differ from these only in the trim rows.
 
 | Row | Limit | Worst value | Corner | Met |
 |---|---|---|---|---|
@@ -50,11 +51,11 @@ datasheet (`doc/datasheet.rst`) gives min, typical and max of the same run.
 | active_current, bias included | at most 1.25 uA | 0.602 uA | tt | yes |
 | disabled_current, bias excluded | at most 10 nA | 7.89 nA | ff_hot | yes |
 | clean_stop | no runts | 0 | all | yes |
-| untrimmed_sigma, 20 samples | at most 3% | 1.70% | tt | yes |
-| trim_error, after trim | within 1% | 0.635% | ff_hot sample 10 | yes |
+| untrimmed_sigma, 20 samples | at most 3% | 1.69% | tt | yes |
+| trim_error, after trim | within 1% | 0.455% | ff_hot sample 7 | yes |
 | trim_reach_low, code 0 | at most 1.01 MHz at 3 sigma | 0.996 MHz | ff_hot | yes |
-| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.971 MHz | ss_cold | no |
-| trim_step, bounding steps | at most 1.2% | 1.177% (3 to 4) | ss_cold sample 7 | yes |
+| trim_reach_high, code 63 | at least 0.99 MHz at 3 sigma | 0.970 MHz | ss_cold | no |
+| trim_step, 0-1 and 31-32 simulated, all 63 derived | at most 1.2% | 1.161% (3 to 4) | ff_hot sample 7 | yes |
 | dac_dnl, 30 samples a corner | within 0.5 LSB | 0.284 LSB | ss_cold sample 28 | yes |
 | dac_monotonic | no falling step | 0 in all 90 samples | all | yes |
 | dac_unit_sigma, 30 samples | under 2% | 1.86% | tt | yes |
@@ -87,7 +88,8 @@ crossings.
 ## Simulation rate
 
 A simulated period of the whole macro costs about 2100 to 2500 Newton iterations, 8 s of CPU
-on this machine, 93% of it in loading the 660 PSP devices. The table gives the top bench's
+on the machine of the c189acd run and 17 to 23 s on the slower one of 26 December, 93% of it
+in loading the 660 PSP devices. The table gives the top bench's
 period against a tight run (gear, reltol 1e-4, chgtol 1e-16) of the same deck at each corner,
 with the schematic blocks and the extracted array, before trim. The options in use are the
 last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
@@ -103,28 +105,32 @@ last row. The study, with its other settings, is in `doc/simulation_rate.rst`.
 ## Bench times
 
 Core-minutes by bench in the same clean-clone run on 8 cores, summed from each run's wall
-time by `scripts/bench_times.py` (the runs shared the cores). The whole run took 401.9
+time by `scripts/bench_times.py` (the runs shared the cores). The whole run took 529.2
 core-minutes of CPU (user plus system, printed by `.ci/run`), against the budget of 200,
-and 57 minutes of wall time.
+and 76 minutes of wall time, on a machine where a simulated period cost about twice what it
+did in the c189acd run (401.9 core-minutes, 57 minutes, before the trim bench below).
 
 | Bench | Runs | Core-minutes | How it runs |
 |---|---|---|---|
-| trim | 60 | 269.5 | plain deck, trim search in its control block |
-| wake | 3 | 32.1 | plain deck with the co-simulated counter |
-| disable | 3 | 21.3 | plain deck with the co-simulated counter |
-| dac (macro configuration) | 90 | 18.9 | plain deck, one DC sweep up and down with fresh re-solves |
-| top | 3 | 12.8 | plain deck with the co-simulated counter |
-| temperature, supply | 3 each | 9.8, 9.2 | command bench, one ngspice process each |
-| model | 3 | 8.2 | command bench: block runs, Icarus, and the macro at three codes |
-| ripple | 3 | 6.9 | plain deck |
-| jitter | 3 | 5.5 | plain deck, .noise; the tt run stops at its 5-minute time-out |
-| dac (array configuration) | 30 | 5.5 | the same deck on the extracted array alone |
-| flow | 1 | 0.9 | command bench, the stock OpenROAD flow on 2 cores (wall time) |
+| trim | 60 | 315.7 | plain deck, trim search in its control block |
+| wake | 3 | 48.1 | plain deck with the co-simulated counter |
+| disable | 3 | 39.8 | plain deck with the co-simulated counter |
+| dac (macro configuration) | 90 | 30.2 | plain deck, one DC sweep up and down with fresh re-solves |
+| top | 3 | 22.7 | plain deck with the co-simulated counter |
+| temperature, supply | 3 each | 15.9, 15.1 | command bench, one ngspice process each |
+| model | 3 | 13.2 | command bench: block runs, Icarus, and the macro at three codes |
+| ripple | 3 | 10.6 | plain deck |
+| jitter | 3 | 5.4 | plain deck, .noise; the tt run stops at its 5-minute time-out |
+| dac (array configuration) | 30 | 8.8 | the same deck on the extracted array alone |
+| flow | 1 | 1.5 | command bench, the stock OpenROAD flow on 2 cores (wall time) |
 | rtl | 2, one the logic fault's rerun | under 0.1 | command bench, Icarus and Yosys |
 
-No bench retries a run. The trim bench is the cost: about 30 simulated periods a sample,
-since every code keeps two periods (the first after a change is up to 21% long), at about
-8 s a period.
+No bench retries a run. The trim bench is the cost: about 17 simulated periods a sample at
+about 19 s of CPU a period in this run. It simulates codes 0, 1, 31, 32 and 63 and its search,
+each on its second period (a code reached from code 63 on its third), and derives the other
+steps from the group currents where the derived 0-1 and 31-32 steps agree with the
+simulated ones within 0.1% (design review, R13). One ff_hot sample of the 60 read 0.092%
+in its deck, above the deck's 0.09% margin, and ran the bounding codes as well.
 
 ## Ports
 
