@@ -248,6 +248,7 @@ while finished eq 0
       let level = supply * floor(code / 32)
       alter VT5 dc = $&level
       let due = rises + 2
+      * Measure a code reached from code 63 on its third period
       if from_top eq 1
         let due = rises + 3
       end

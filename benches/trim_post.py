@@ -38,7 +38,7 @@ def main():
         if missing:
             raise ValueError(f"codes {missing} did not run for two periods")
 
-        # Group currents over code 63's measured period, every group on
+        # Read each group's current over code 63's measured period, every group on
         print("trim_post: reading the group currents at code 63", file=sys.stderr)
         window = measured_window(periods, 63)
         name = {group: "b" if group == "base" else str(group) for group in GROUP_UNITS}
@@ -58,7 +58,7 @@ def main():
         step, pair = step_max(frequencies, derived if counted else None)
         print(f"trim_post: largest step {step:.4f}% at {pair[0]}-{pair[1]}", file=sys.stderr)
 
-        # Best code and the disturbed first periods
+        # Find the best code and the disturbed first periods
         code, error = best_bracketed(frequencies)
         disturbed = [100.0 * (1.0 / frequencies[now] / period - 1.0)
                      for (before, _, _), (now, _, period) in zip(periods[1:], periods[2:])
